@@ -1,0 +1,96 @@
+# meas::settle and bias_startup_post.tcl on the synthetic records of tests/cases/gen_settle.tcl
+# run from the project root: tclsh tests/test_settle.tcl
+
+source tests/lib.tcl
+source meas/raw.tcl
+source meas/settle.tcl
+
+set cases tests/cases
+exec tclsh $cases/gen_settle.tcl
+
+proc rec {name} {
+    set raw [meas::read_raw $::cases/$name.raw]
+    return [list [meas::vec $raw time] [meas::vec $raw i(vib)]]
+}
+# tolerance 2%, flat 10 us, range 3 to 8 uA, as the bench uses
+proc settle {name {t0 1e-6}} {
+    lassign [rec $name] t v
+    return [meas::settle $t $v $t0 0.02 10e-6 3e-6 8e-6]
+}
+
+test clean_rise {
+    expect_near [settle settle_clean] 0.7824e-6 0.01e-6
+}
+test falling_from_above {
+    expect_near [settle settle_over] 0.3912e-6 0.01e-6
+}
+test t0_after_settled_is_zero {
+    expect_near [settle settle_clean 5e-6] 0.0 1e-12
+}
+test t0_counts_from_t0 {
+    # from 0.5 us the same entry time reads 0.5 us longer
+    expect_near [settle settle_clean 0.5e-6] 1.2824e-6 0.01e-6
+}
+test stuck_at_zero_fails {
+    expect_error {settle settle_stuck}
+}
+test still_rising_fails {
+    expect_error {settle settle_rising}
+}
+test truncated_file_fails {
+    expect_error {rec settle_truncated}
+}
+test missing_file_fails {
+    expect_error {rec settle_nonexistent}
+}
+test above_range_fails {
+    lassign [rec settle_clean] t v
+    expect_error {meas::settle $t $v 1e-6 0.02 10e-6 1e-6 4e-6}
+}
+test unequal_vectors_fail {
+    lassign [rec settle_clean] t v
+    expect_error {meas::settle $t [lrange $v 1 end] 1e-6 0.02 10e-6 3e-6 8e-6}
+}
+test bad_number_fails {
+    lassign [rec settle_clean] t v
+    expect_error {meas::settle $t $v 1e-6 two 10e-6 3e-6 8e-6}
+}
+test too_short_after_t0_fails {
+    lassign [rec settle_clean] t v
+    expect_error {meas::settle $t $v 8e-6 0.02 10e-6 3e-6 8e-6}
+}
+test worst_of_two_both_orders {
+    foreach c {startup_ab startup_ba} {
+        set raw [meas::read_raw $cases/$c/bias_startup.raw]
+        set t [meas::vec $raw time]
+        set v [meas::vec $raw i(vib)]
+        expect_near [meas::settle_worst $t $v {{1e-6 15.9e-6} {21e-6 36e-6}} 0.02 10e-6 3e-6 8e-6] 0.7824e-6 0.01e-6
+    }
+}
+test worst_fails_if_one_window_fails {
+    lassign [rec settle_clean] t v
+    expect_error {meas::settle_worst $t $v {{1e-6 16e-6} {1e-6 5e-6}} 0.02 10e-6 3e-6 8e-6}
+}
+
+proc post {dir} {
+    set ::env(SIGNOFF_DIR) [file normalize $dir]
+    return [exec tclsh benches/bias_startup_post.tcl 2>@1]
+}
+test post_worse_of_ramp_and_release {
+    foreach c {startup_ab startup_ba} {
+        set out [post $cases/$c]
+        if {![regexp {^settle_us = (\S+)$} $out -> s]} {
+            error "$c: post printed '$out'"
+        }
+        expect_near $s 0.7824 0.01
+    }
+}
+test post_stuck_gives_no_figure {
+    expect_error {post $cases/startup_stuck}
+}
+test post_no_raw_gives_no_figure {
+    expect_error {post $cases/no_such_run}
+}
+
+puts "settle: $t::passed passed, $t::failed failed"
+exit [expr {$t::failed > 0}]

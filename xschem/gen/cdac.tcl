@@ -1,0 +1,110 @@
+# cdac leaves: device tables for gen_sch.tcl
+
+set cells [list \
+dac_ctl {* dac sample control: non-overlapping vin transmission-gate drive and hold enable for one side, on vddd} \
+ {smp in g_in out g_inb out holdb out vddd io vssd io} \
+ {} \
+ [list \
+  {the vin gates of every bit of a side are one net, so one driver pair serves them all} \
+  {break-before-make: the vin gates turn on only after holdb has been high for two slow inverters, and hold only after the vin gates read off} \
+ ] \
+ [list \
+  {M1p pfet_01v8 {smpb smp vddd vddd} 0.84 0.15 1 1 "inverter: smpb"} \
+  {M1n nfet_01v8 {smpb smp vssd vssd} 0.42 0.15 1 1 "inverter: smpb"} \
+  {M2pa pfet_01v8 {n2 smpb vddd vddd} 0.84 0.15 1 1 "en_in = nor(smpb, fhold)"} \
+  {M2pb pfet_01v8 {en_in fhold n2 vddd} 0.84 0.15 1 1 "en_in nor2"} \
+  {M2na nfet_01v8 {en_in smpb vssd vssd} 0.42 0.15 1 1 "en_in nor2"} \
+  {M2nb nfet_01v8 {en_in fhold vssd vssd} 0.42 0.15 1 1 "en_in nor2"} \
+  {M3pa pfet_01v8 {n3 smp vddd vddd} 0.84 0.15 1 1 "en_hold = nor(smp, fin)"} \
+  {M3pb pfet_01v8 {en_hold fin n3 vddd} 0.84 0.15 1 1 "en_hold nor2"} \
+  {M3na nfet_01v8 {en_hold smp vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
+  {M3nb nfet_01v8 {en_hold fin vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
+  {M4p pfet_01v8 {g_inb en_in vddd vddd} 0.84 0.15 1 4 "predriver of the vin gates"} \
+  {M4n nfet_01v8 {g_inb en_in vssd vssd} 0.42 0.15 1 4 "predriver; g_inb drives every pmos of the vin gates, about 90 fF"} \
+  {M5p pfet_01v8 {g_in g_inb vddd vddd} 0.84 0.15 1 4 "driver of the vin nmos gates, about 60 fF"} \
+  {M5n nfet_01v8 {g_in g_inb vssd vssd} 0.42 0.15 1 4 "driver of the vin nmos gates"} \
+  {M6p pfet_01v8 {holdb en_hold vddd vddd} 0.84 0.15 1 4 "holdb: drives 22 nor3 inputs"} \
+  {M6n nfet_01v8 {holdb en_hold vssd vssd} 0.42 0.15 1 4 "holdb"} \
+  {M7p pfet_01v8 {fi1 g_in vddd vddd} 0.84 1 1 1 "feedback fin from the vin gates; l = 1 adds dead time"} \
+  {M7n nfet_01v8 {fi1 g_in vssd vssd} 0.42 1 1 1 "feedback fin, l = 1"} \
+  {M8p pfet_01v8 {fin fi1 vddd vddd} 0.84 1 1 1 "feedback fin, l = 1"} \
+  {M8n nfet_01v8 {fin fi1 vssd vssd} 0.42 1 1 1 "feedback fin, l = 1"} \
+  {M9p pfet_01v8 {fh1 holdb vddd vddd} 0.84 1 1 1 "feedback fhold from holdb; l = 1 covers the bits' turn-off"} \
+  {M9n nfet_01v8 {fh1 holdb vssd vssd} 0.42 1 1 1 "feedback fhold, l = 1"} \
+  {M10p pfet_01v8 {fh2 fh1 vddd vddd} 0.84 1 1 1 "feedback fhold, l = 1"} \
+  {M10n nfet_01v8 {fh2 fh1 vssd vssd} 0.42 1 1 1 "feedback fhold, l = 1"} \
+  {M11p pfet_01v8 {fhold fh2 vddd vddd} 0.84 1 1 1 "feedback fhold, l = 1: high while any bit may still hold"} \
+  {M11n nfet_01v8 {fhold fh2 vssd vssd} 0.42 1 1 1 "feedback fhold, l = 1"} \
+ ] \
+dac_sw {* dac bit switch: transmission gate to vin, pmos to vref, nmos to vssa, break-before-make drivers on vddd} \
+ {holdb in d in g_in in g_inb in vin io vref io bot io vddd io vssd io vssa io db out} \
+ {s=1} \
+ [list \
+  {s scales the switches and their last drivers with the bit capacitance; the logic stays minimum} \
+  {break-before-make between vref and vssa: each is enabled only after the other's feedback, taken from its switch gate, reads off} \
+  {db also leaves the cell: it is the complement code for the other side of the dac} \
+ ] \
+ [list \
+  {M1p pfet_01v8 {db d vddd vddd} 0.84 0.15 1 1 "inverter: db, also the complement code out"} \
+  {M1n nfet_01v8 {db d vssd vssd} 0.42 0.15 1 1 "inverter: db"} \
+  {M2pa pfet_01v8 {n2a holdb vddd vddd} 1.26 0.15 1 1 "en_ref = nor(holdb, db, fgnd): three series pmos, so 1.26 wide"} \
+  {M2pb pfet_01v8 {n2b db n2a vddd} 1.26 0.15 1 1 "en_ref nor3"} \
+  {M2pc pfet_01v8 {en_ref fgnd n2b vddd} 1.26 0.15 1 1 "en_ref nor3"} \
+  {M2na nfet_01v8 {en_ref holdb vssd vssd} 0.42 0.15 1 1 "en_ref nor3"} \
+  {M2nb nfet_01v8 {en_ref db vssd vssd} 0.42 0.15 1 1 "en_ref nor3"} \
+  {M2nc nfet_01v8 {en_ref fgnd vssd vssd} 0.42 0.15 1 1 "en_ref nor3"} \
+  {M3pa pfet_01v8 {n3a holdb vddd vddd} 1.26 0.15 1 1 "en_gnd = nor(holdb, d, fref): as en_ref"} \
+  {M3pb pfet_01v8 {n3b d n3a vddd} 1.26 0.15 1 1 "en_gnd nor3"} \
+  {M3pc pfet_01v8 {en_gnd fref n3b vddd} 1.26 0.15 1 1 "en_gnd nor3"} \
+  {M3na nfet_01v8 {en_gnd holdb vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
+  {M3nb nfet_01v8 {en_gnd d vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
+  {M3nc nfet_01v8 {en_gnd fref vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
+  {M4p pfet_01v8 {g_refb en_ref vddd vddd} 0.84 0.15 1 s "driver g_refb: mult s, sized with the switch it drives"} \
+  {M4n nfet_01v8 {g_refb en_ref vssd vssd} 0.42 0.15 1 s "driver g_refb"} \
+  {M5p pfet_01v8 {g_gndb en_gnd vddd vddd} 0.84 0.15 1 1 "predriver of g_gnd: fast pull-up, vssa lets go at once"} \
+  {M5n nfet_01v8 {g_gndb en_gnd vssd vssd} 0.42 1 1 1 "predriver of g_gnd: slow pull-down (l = 1), so vssa connects after vref and a trial never pulls the top plate below its final level"} \
+  {M6p pfet_01v8 {g_gnd g_gndb vddd vddd} 0.84 0.15 1 s "driver g_gnd: mult s"} \
+  {M6n nfet_01v8 {g_gnd g_gndb vssd vssd} 0.42 0.15 1 s "driver g_gnd"} \
+  {M7p pfet_01v8 {fref g_refb vddd vddd} 0.84 1 1 1 "feedback fref from the pmos gate; l = 1 adds dead time"} \
+  {M7n nfet_01v8 {fref g_refb vssd vssd} 0.42 1 1 1 "feedback fref, l = 1"} \
+  {M8p pfet_01v8 {fg1 g_gnd vddd vddd} 0.84 0.15 1 1 "feedback fgnd from the nmos gate: fast, so vref follows a released vssa at once"} \
+  {M8n nfet_01v8 {fg1 g_gnd vssd vssd} 0.42 0.15 1 1 "feedback fgnd"} \
+  {M9p pfet_01v8 {fgnd fg1 vddd vddd} 0.84 0.15 1 1 "feedback fgnd"} \
+  {M9n nfet_01v8 {fgnd fg1 vssd vssd} 0.42 0.15 1 1 "feedback fgnd"} \
+  {MSin nfet_01v8 {bot g_in vin vssa} 0.84 0.15 1 s "vin tg nmos: near 5 kohm with the pmos for s = 1 over 0 to 1.2 V; s = 32 on the msb keeps every bit near 0.2 ns"} \
+  {MSip pfet_01v8 {bot g_inb vin vddd} 1.68 0.15 1 s "vin tg pmos, twice the nmos width"} \
+  {MSr pfet_01v8 {bot g_refb vref vddd} 1.68 0.15 1 s "pmos to vref: vsg 1.2 V at the reference"} \
+  {MSg nfet_01v8 {bot g_gnd vssa vssa} 0.84 0.15 1 s "nmos to vssa"} \
+ ] \
+dac_array {* binary-weighted cap_mim_m3_1 array, 512:...:1 plus a dummy unit, top plate common} \
+ {top io b0 io b1 io b2 io b3 io b4 io b5 io b6 io b7 io b8 io b9 io bd io} \
+ {} \
+ [list \
+  {unit 1 x 1 um (2.65 fF typical, 2.7 pF a side)} \
+  {top plate (c0) to the comparator side, bottom plate (c1, metal3) to the switches; the bottom-plate parasitic goes in the wire loads} \
+ ] \
+ [list \
+  {Cb9 cap_mim_m3_1 {top b9} 1 1 1 512 "bit 9: one device of 512 units, mult = m so the kit scales its mismatch"} \
+  {Cb8 cap_mim_m3_1 {top b8} 1 1 1 256 "bit 8: 256 units"} \
+  {Cb7 cap_mim_m3_1 {top b7} 1 1 1 128 "bit 7: 128 units"} \
+  {Cb6 cap_mim_m3_1 {top b6} 1 1 1 64 "bit 6: 64 units"} \
+  {Cb5 cap_mim_m3_1 {top b5} 1 1 1 32 "bit 5: 32 units"} \
+  {Cb4 cap_mim_m3_1 {top b4} 1 1 1 16 "bit 4: 16 units"} \
+  {Cb3 cap_mim_m3_1 {top b3} 1 1 1 8 "bit 3: 8 units"} \
+  {Cb2 cap_mim_m3_1 {top b2} 1 1 1 4 "bit 2: 4 units"} \
+  {Cb1 cap_mim_m3_1 {top b1} 1 1 1 2 "bit 1: 2 units"} \
+  {Cb0 cap_mim_m3_1 {top b0} 1 1 1 1 "bit 0: 1 unit"} \
+  {Cdum cap_mim_m3_1 {top bd} 1 1 1 1 "dummy unit: samples with the array, then to vssa (p side) or vref (n side)"} \
+ ] \
+dac_top {* top-plate switch to vcm, nmos sized for leakage, with its vddd driver} \
+ {smpt in top io vcm io vddd io vssd io vssa io} \
+ {} \
+ {} \
+ [list \
+  {M1p pfet_01v8 {smptb smpt vddd vddd} 0.84 0.15 1 1 "smpt buffer"} \
+  {M1n nfet_01v8 {smptb smpt vssd vssd} 0.42 0.15 1 1 "smpt buffer"} \
+  {M2p pfet_01v8 {g_t smptb vddd vddd} 1.68 0.15 1 1 "driver: the switch gate is about 20 fF"} \
+  {M2n nfet_01v8 {g_t smptb vssd vssd} 0.84 0.15 1 1 "driver"} \
+  {MS nfet_01v8 {top g_t vcm vssa} 5 0.5 1 1 "l = 0.5 keeps the off leak near 5 nA at ff 125 C with the plate at -0.14 V (0.1 mV a trial); w = 5 gives about 0.9 kohm at vcm, tau 2.4 ns on 2.7 pF"} \
+ ] \
+]
