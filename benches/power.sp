@@ -37,7 +37,7 @@ Cdone done 0 2f
 .save v(done) v(xvdda.src) v(xvddd.src) v(xvref.src) i(v.xvdda.vs) i(v.xvddd.vs) i(v.xvref.vs)
 
 .control
-tran 5n 7250n
+tran 5n 7300n
 * two whole frames: the first starts with cycle 14 at 5187.5 ns
 let pa = v(xvdda.src) * -i(v.xvdda.vs)
 let pd = v(xvddd.src) * -i(v.xvddd.vs)

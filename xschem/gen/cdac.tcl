@@ -62,7 +62,8 @@ dac_sw {* dac bit switch: transmission gate to vin, pmos to vref, nmos to vssa, 
   {M4p pfet_01v8 {g_refb en_ref vddd vddd} 0.84 0.15 1 s "driver g_refb: mult s, sized with the switch it drives"} \
   {M4n nfet_01v8 {g_refb en_ref vssd vssd} 0.42 0.15 1 s "driver g_refb"} \
   {M5p pfet_01v8 {g_gndb en_gnd vddd vddd} 0.84 0.15 1 1 "predriver of g_gnd: fast pull-up, vssa lets go at once"} \
-  {M5n nfet_01v8 {g_gndb en_gnd vssd vssd} 0.42 1 1 1 "predriver of g_gnd: slow pull-down (l = 1), so vssa connects after vref and a trial never pulls the top plate below its final level"} \
+  {M5n nfet_01v8 {g_gndb en_gnd vssd vssd} 0.42 8 1 1 "predriver of g_gnd: slow pull-down (l = 8) into cd, so vssa connects 1.5 to 4 ns after vref; a bit that goes to vssa while another floats in its dead time would pull the top plate far below ground"} \
+  {MCd nfet_01v8 {vssd g_gndb vssd vssd} 2 2 1 1 "cd: gate capacitor (about 35 fF) that sets the vssa delay with mn5"} \
   {M6p pfet_01v8 {g_gnd g_gndb vddd vddd} 0.84 0.15 1 s "driver g_gnd: mult s"} \
   {M6n nfet_01v8 {g_gnd g_gndb vssd vssd} 0.42 0.15 1 s "driver g_gnd"} \
   {M7p pfet_01v8 {fref g_refb vddd vddd} 0.84 1 1 1 "feedback fref from the pmos gate; l = 1 adds dead time"} \

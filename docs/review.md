@@ -1,0 +1,33 @@
+# Design review: findings and the runs that answer them
+
+The plan was reviewed before design work, and a second set of cases came in later. Each row below names the failing case in short, what the design does about it, and the test or run that shows it. Figures are from the schematic at the corner named, made by the run named. A row that says "not built yet" is on signoff/pending.
+
+## Findings on the plan
+
+| # | failing case | severity | fix | test or run |
+|---|---|---|---|---|
+| 1 | auto-zero after the sample instant stores the input's slew as offset | high | az opens at cycle 3 rise while smpt still holds both top plates at VCM; smpt opens at cycle 3 fall; the bottoms leave VIN at cycle 4 rise (rtl/sar_ctrl.sv) | adc_ramp, a project row at tt: two conversions of a 3.5 V/us ramp through zero; the transistor sine run against the model is not built yet |
+| 2 | no headroom for the preamplifier pair at CM 0.2 V, ff, 125 C | high | pfet_01v8_lvt pair in a well tied to VDDA, nfet_01v8_lvt diode loads, cross-coupled sinks beside them | cmp_gain at every corner prints the gain at CM 0.2, 0.4 and 0.6 V, held by the project rows preamp_gain (at least 4) and preamp_gain_spread (at most 10%); cmp_offset at CM 0.2 and 0.6 V at ss and ff |
+| 3 | the start-up fights the power-down clamps | high | pd opens the injector through a series device and holds its gate low through the NOR; the sense node is re-armed low, not forced to the running state, because nothing would discharge it after release and the bias would not start again; nothing flows, since the sense device is off in power-down | pd_current at every corner; bias_startup releases pd and times the restart |
+| 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_injector_gate_grounded |
+| 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); the leak in the model's DAC bench is not built yet |
+| 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with split supplies, outside CI; its result is recorded in the README |
+| 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches | not built yet (the model) |
+| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | not built yet (model_sndr) |
+| 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
+| 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session | CI's time per bench in the README |
+| 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
+| 12 | the bias current spread was understated | medium | weak-inversion beta multiplier, I = n UT ln 8 / R | bias_startup prints ib_ua at every corner |
+
+## Cases from the second review
+
+| # | failing case | status | fix | test or run |
+|---|---|---|---|---|
+| 1 | a slewing input unbalances the top plates when az opens | fixed | smpt is 0.9 kOhm (tau 2.4 ns on 2.7 pF), so a 3.5 V/us input leaves the plates about 10 mV apart when az opens, inside the preamplifier's linear range | adc_ramp at tt |
+| 2 | offset bisection redraws the mismatch at each step | fixed | every step moves the input source with alter and runs the transient again without reset, in one ngspice session | cmp_offset repeats one input and requires the same margin; tests/test_bisect.tcl |
+
+## Found in design
+
+| failing case | fix | test or run |
+|---|---|---|
+| during a trial a bit that leaves VREF for VSSA while another bit floats in its dead time pulls the top plate to -0.7 V; smpt conducts and the side gains charge, 3 LSB at Vd = -1.08 V | every bit connects to VSSA 1.5 to 4 ns after it lets go of VREF, so the top plate only overshoots towards VCM | adc_dc at every corner |
