@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic demo test check crossings split clean
+.PHONY: all cells logic demo test check clean
 
 all: cells logic
 
@@ -20,12 +20,6 @@ check:
 
 test: all check
 	$(TCLSH) scripts/signoff_all.tcl
-
-crossings: all
-	$(TCLSH) scripts/crossings.tcl
-
-split: all
-	$(TCLSH) scripts/split_supplies.tcl
 
 clean:
 	$(TCLSH) scripts/clean.tcl

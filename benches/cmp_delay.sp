@@ -7,10 +7,8 @@ cmp_delay: clock-to-output delay at 1 mV overdrive after auto-zero, both polarit
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* stand-in for sar_bias (ib_pre sunk, vlcm through 10k): the integrator replaces these lines by the real bias
-Ib_standin ib_pre 0 5u
-Vlcm_standin vlcm_src 0 0.8
-Rlcm_standin vlcm_src vlcm 10k
+* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd shared with the core
+Xbias vdda 0 pd ib_pre vlcm sar_bias
 
 * top plates at 0.4 V through az; from the first trial on, +1 mV and -1 mV in turn, a trial a cycle
 Vcm cm 0 dc 0.4

@@ -1,17 +1,15 @@
-cmp_gain: preamp low-frequency gain at input common mode 0.2, 0.4 and 0.6 V
+cmp_gain: preamp low-frequency gain at input common mode 0.2, 0.4 and 0.6 V, and its output pole with the real load
 .include benches/parts.spice
 
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* stand-in for sar_bias (ib_pre sunk, vlcm through 10k): the integrator replaces these lines by the real bias
-Ib_standin ib_pre 0 5u
-Vlcm_standin vlcm_src 0 0.8
-Rlcm_standin vlcm_src vlcm 10k
+* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd shared with the core
+Xbias vdda 0 pd ib_pre vlcm sar_bias
 
 * input common mode and differential, each input through 1k into the top-plate capacitance
 Vcm cm 0 dc 0.4
-Vd vd 0 dc 0
+Vd vd 0 dc 0 ac 1
 Ep inp_src cm vd 0 0.5
 En inn_src cm vd 0 -0.5
 xrp inp_src inp bp_rin
@@ -58,5 +56,34 @@ echo "gain_cm04 = $&gain_cm04"
 echo "gain_cm06 = $&gain_cm06"
 echo "gain_min = $&gain_min"
 echo "gain_spread_pct = $&gain_spread_pct"
+
+* output pole in the trial state: az open, so op/on drive cc in series with the latch input;
+* the transfer is taken from the preamp's input pins, leaving out the bench's 1k into 2.7p
+alter vaz dc = 0
+set pl = ( )
+foreach cmv 0.2 0.4 0.6
+  alter vcm dc = $cmv
+  alter vd dc = 0
+  ac dec 50 1e5 1e10
+  let h = mag((v(xdut.op) - v(xdut.on)) / (v(inp) - v(inn)))
+  meas ac a_ac_lf find h at=1e5
+  let hn = h / a_ac_lf
+  meas ac f3db_hz when hn=0.70711
+  let tau = 1e9 / (2 * pi * f3db_hz)
+  set pl = ( $pl $&tau )
+  destroy all
+end
+let p = vector(3)
+let p[0] = $pl[1]
+let p[1] = $pl[2]
+let p[2] = $pl[3]
+let pole_cm02_ns = p[0]
+let pole_cm04_ns = p[1]
+let pole_cm06_ns = p[2]
+let pole_ns = vecmax(p)
+echo "pole_cm02_ns = $&pole_cm02_ns"
+echo "pole_cm04_ns = $&pole_cm04_ns"
+echo "pole_cm06_ns = $&pole_cm06_ns"
+echo "pole_ns = $&pole_ns"
 .endc
 .end

@@ -30,6 +30,12 @@ set includes ".include $::env(SIGNOFF_HEADER)\n"
 foreach n $::env(SIGNOFF_NETLIST) {
     append includes ".include $n\n"
 }
+# $SIGNOFF_NETLIST holds cmp_core's netlist alone (cell = cmp_core): the real bias comes from build/cells
+set biasnet [file join $root build cells sar_bias.spice]
+if {![file exists $biasnet]} {
+    puts stderr "cmp_offset: $biasnet is missing (tclsh scripts/build_cells.tcl)"
+    exit 1
+}
 set deck [file join $dir cmp_offset.sp]
 set f [open $deck w]
 puts $f "cmp_offset: comparator offset by bisection, after and before auto-zero
@@ -38,10 +44,9 @@ $includes.include [file join $root benches parts.spice]
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* stand-in for sar_bias (ib_pre sunk, vlcm through 10k): the integrator replaces these lines by the real bias
-Ib_standin ib_pre 0 5u
-Vlcm_standin vlcm_src 0 0.8
-Rlcm_standin vlcm_src vlcm 10k
+* the real bias, pd shared with the core (its netlist from build/cells, not in the signoff netlist)
+.include $biasnet
+Xbias vdda 0 pd ib_pre vlcm sar_bias
 
 * common mode and differential: vcmz, vdz while az is closed; vcmt, vdt from the first trial on
 Vcmz cmz 0 dc 0.4

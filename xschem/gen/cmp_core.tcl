@@ -8,10 +8,10 @@ cmp_preamp {* pmos-input differential preamplifier, diode nmos loads with cross-
  [list \
   {MP1 pfet_01v8_lvt {outn inp tail vdda} 40 1.5 4 1 "pair: wide for gm/id and matching, l 1.5 for low gds at cm 0.2 hot; well on vdda lifts the source there"} \
   {MP2 pfet_01v8_lvt {outp inn tail vdda} 40 1.5 4 1 "pair, same as mp1"} \
-  {MN1 nfet_01v8_lvt {outn outn vssa vssa} 1 2 1 6 "diode load: long l, moderate inversion keeps vgs low for the pair at ff 125 c cm 0.2"} \
-  {MN2 nfet_01v8_lvt {outp outp vssa vssa} 1 2 1 6 "diode load, same as mn1"} \
-  {MN3 nfet_01v8_lvt {outn outp vssa vssa} 1 2 1 4 "sink, gate on the other output: takes 4/10 of the current and cancels part of the diode gm; r = 4/6 sets a = (gm/id ratio)(1+r)/(1-r)"} \
-  {MN4 nfet_01v8_lvt {outp outn vssa vssa} 1 2 1 4 "sink, same as mn3"} \
+  {MN1 nfet_01v8_lvt {outn outn vssa vssa} 0.42 0.5 1 8 "diode load: small gate area for an output pole under 3 ns (raw offset about 6 mv, auto-zeroed); w/l 0.84 keeps vgs low for the pair at ff 125 c cm 0.2"} \
+  {MN2 nfet_01v8_lvt {outp outp vssa vssa} 0.42 0.5 1 8 "diode load, same as mn1"} \
+  {MN3 nfet_01v8_lvt {outn outp vssa vssa} 0.42 0.5 1 6 "sink, gate on the other output: takes 6/14 of the current and cancels part of the diode gm; r = 6/8 sets a = (gm/id ratio)(1+r)/(1-r)"} \
+  {MN4 nfet_01v8_lvt {outp outn vssa vssa} 0.42 0.5 1 6 "sink, same as mn3"} \
   {MP3 pfet_01v8 {ib_pre ib_pre vdda vdda} 4 1 1 1 "tail mirror diode: ib_pre is sunk by the bias"} \
   {MP4 pfet_01v8 {tail ib_pre vdda vdda} 4 1 1 4 "tail x4, 20 ua; vsd 0.21 v left at ss -40 c cm 0.6"} \
   {MP6 pfet_01v8 {ib_pre pdb vdda vdda} 0.42 0.15 1 1 "pd: pulls the mirror gate to vdda"} \
@@ -36,8 +36,8 @@ cmp_latch {* nmos-input strongarm latch with pmos precharge, output buffers and 
  {} \
  [list \
   {MN0 nfet_01v8 {tl clk vssa vssa} 3 0.15 1 1 "clocked tail"} \
-  {MN1 nfet_01v8 {dm lp tl vssa} 8 0.5 1 1 "input pair: area for the latch offset, gate cap small against cc"} \
-  {MN2 nfet_01v8 {dp ln tl vssa} 8 0.5 1 1 "input pair, same as mn1"} \
+  {MN1 nfet_01v8 {dm lp tl vssa} 16 0.5 1 1 "input pair: 8 um2 for a latch offset under 3 mv sigma; beta still 0.87 at ff"} \
+  {MN2 nfet_01v8 {dp ln tl vssa} 16 0.5 1 1 "input pair, same as mn1"} \
   {MN3 nfet_01v8 {ym yp dm vssa} 1 0.3 1 1 "cross-coupled nmos: l above minimum for matching"} \
   {MN4 nfet_01v8 {yp ym dp vssa} 1 0.3 1 1 "cross-coupled nmos"} \
   {MP1 pfet_01v8 {ym yp vdda vdda} 1 0.3 1 1 "cross-coupled pmos: l above minimum for matching"} \

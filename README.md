@@ -27,7 +27,6 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 | `make demo` | builds everything and converts the six DC inputs of the specification at the typical corner on the whole transistor circuit, printing each code beside its ideal one (the main job) |
 | `make test` | builds everything, runs the measurement tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
 | `make` | netlists the xschem leaves and builds the control's views into build/ |
-| `make crossings`, `make split` | longer runs outside CI (see below) |
 
 ## Tools
 

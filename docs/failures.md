@@ -20,7 +20,11 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | The latch repeated its previous decision with 4.5 mV at its inputs | the NAND SR inputs loaded the two StrongARM outputs unequally, by the stored state | inverter buffers on both outputs, then a NOR SR latch |
 | 0.46 mV of offset with mismatch off | reltol = 1e-3 | reltol = 1e-5 in the offset deck, at no extra CPU time |
 | cmp_gain printed gains of 0, 1 and 2 and exited 0 | vectors made with let are lost when the next analysis opens a new plot | values cross plots with set |
-| Latch offset sigma about 4 mV, at its budget | input pair 4/0.5 and minimum-length cross-coupled devices | input pair 8/0.5, cross-coupled devices at L = 0.3 |
+| Latch offset sigma about 4 mV, at its budget | input pair 4/0.5 and minimum-length cross-coupled devices | input pair 8/0.5, cross-coupled devices at L = 0.3, then 16/0.5 (2.7 mV on 30 seeds of the latch alone at tt) |
+| Preamplifier output pole 4.8, 5.8 and 4.1 ns at tt, ss and ff with the real bias, over its 3 ns budget | the gates of the 1/2 loads, about 100 fF an output, dominated the node | loads 0.42/0.5 (a tenth of the area) with sinks in a 6:8 ratio: 2.1, 2.7 and 1.6 ns |
+| With shorter loads alone the gain spread over CM reached 18% at ff (gain 3.83 at CM 0.2 V) | the real ff bias (a 30 uA tail) left the pair 0.26 V across drain and source, near triode | load W/L 0.84, whose Vgs is 0.515 V at ff: spread 7.2% |
+| cmp_noise failed its own convergence check at ff | a floor from the models' drain and body resistances into capacitive dividers never settles in power | convergence is judged on the rms (under 1% over the last decade, to 100 GHz) |
+| The noise estimate rose to 0.41, 0.32 and 0.53 mV (tt, ss, ff), over the plan's 0.35 mV and within the 0.6 mV row | smaller output node capacitance and the short loads' own noise, the price of the faster pole | not mended; kept as the trade for the pole, with 0.07 mV left under the row at ff |
 
 ## Control (sar_ctrl)
 
@@ -39,4 +43,6 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 |---|---|---|
 | The converter deck stopped with an unknown dac_inv | signoff keeps in a cell's netlist only the subcircuits that the cell uses, and the code inverters were used only by the level above | the complement code leaves each bit switch (its db), so no separate inverter cell is needed |
 | Code search in the measurement hung | a crossing found exactly at the search start was found again | the next crossing must lie strictly after the last |
+| At Vd = -1.08 V the code read 54 for 51 (3 LSB) at tt, while +1.08 V was exact | in the bit-8 trial the n side's msb floated in its dead time between VSSA and VREF while bit 8 already fell to VSSA; with half the array floating, the top plate fell to -0.7 V, smpt conducted and the side gained 6.7 mV of charge | each bit connects to VSSA 1.5 to 4 ns after it lets go of VREF (slow pull-down into a gate capacitor in the VSSA predriver), so a trial only moves the top plate towards VCM first; the code is now 51 |
+| The break-before-make logic of every bit made the DAC 1300 transistors, 28 ms a time point | each bit had its own vin interlock and drivers | one vin interlock and one vin gate driver a side (dac_ctl); a bit keeps its VREF/VSSA interlock |
 | The first converter run took 5.4 minutes for one conversion, most of it in the 80-cycle wait | the deck's 1 ns print step capped the time step where nothing moves | a coarser print step; edges still set breakpoints |
