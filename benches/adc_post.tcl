@@ -28,3 +28,17 @@ foreach c $codes v $vd {
     puts [format "conversion %d: vd %+.4f V, code %4d, ideal %4d" [incr k] $v $c $i]
 }
 puts "max_err_lsb = [meas::max_error $codes $ideals]"
+
+# with "top": how far apart the two top plates are when az opens (az falls) before each conversion,
+# the imbalance that the output offset storage keeps for all ten trials
+if {[lindex $argv 1] eq "top"} {
+    set opens [meas::sample_of_each [meas::edges $t [meas::vec $raw v(az)] [expr {$vddd / 2}] fall] \
+        [meas::edges $t [meas::vec $raw v(done)] [expr {$vddd / 2}] rise]]
+    set worst 0.0
+    foreach d [meas::diff_at $t [meas::vec $raw v(xadc.topp)] [meas::vec $raw v(xadc.topn)] $opens] \
+        at $opens {
+        puts [format "az opens at %.2f ns: topp - topn %+.2f mV" [expr {$at * 1e9}] [expr {$d * 1e3}]]
+        set worst [expr {max($worst, abs($d))}]
+    }
+    puts [format "top_diff_az_mv = %.3f" [expr {$worst * 1e3}]]
+}

@@ -35,12 +35,12 @@ Cdout1 dout1 0 2f
 Cdout0 dout0 0 2f
 Cdone done 0 2f
 
-.save v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
-+ v(dout3) v(dout2) v(dout1) v(dout0)
+.save v(vinp) v(vinn) v(smpt) v(az) v(xadc.topp) v(xadc.topn) v(done) v(dout9) v(dout8) v(dout7)
++ v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
 .control
 tran 5n 7300n
-write adc.raw v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
-+ v(dout3) v(dout2) v(dout1) v(dout0)
+write adc.raw v(vinp) v(vinn) v(smpt) v(az) v(xadc.topp) v(xadc.topn) v(done) v(dout9) v(dout8)
++ v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc
 .end

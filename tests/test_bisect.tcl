@@ -1,7 +1,6 @@
 # tests of meas/bisect.tcl: bisection, logic levels, the ngspice session and its values
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib.tcl]
-source [file join $here .. meas bisect.tcl]
+# sourced by tests/run.tcl, which sets root and counts the results
+source [file join $root meas bisect.tcl]
 
 proc above {thr x} {expr {$x > $thr ? 1 : 0}}
 proc below {thr x} {expr {$x < $thr ? 1 : 0}}
@@ -70,7 +69,7 @@ test value_garbled_fails {
 }
 
 # a real session on a small rc deck: a value through alter and tran, then an error
-set dir [file join [pwd] build tests]
+set dir [file join $root build tests]
 file mkdir $dir
 set deck [file join $dir bisect_rc.sp]
 set f [open $deck w]
@@ -89,6 +88,3 @@ test session_error_fails {
     meas::ng_close $ng
     if {!$r} {error "no error on a missing vector"}
 }
-
-puts "passed $t::passed, failed $t::failed"
-exit [expr {$t::failed > 0}]

@@ -1,6 +1,6 @@
 source [file join $root meas raw.tcl]
 source [file join $root meas codes.tcl]
-set cases [file join $root tests cases]
+set cases [file join $root build cases]
 
 proc read_codes {name} {
     set r [meas::read_raw [file join $::cases $name]]

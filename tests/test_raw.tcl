@@ -1,5 +1,5 @@
 source [file join $root meas raw.tcl]
-set cases [file join $root tests cases]
+set cases [file join $root build cases]
 
 test raw_binary_known_ramp {
     set r [meas::read_raw [file join $cases raw_ramp_binary.raw]]

@@ -1,12 +1,10 @@
-# meas::settle and bias_startup_post.tcl on the synthetic records of tests/cases/gen_settle.tcl
-# run from the project root: tclsh tests/test_settle.tcl
+# meas::settle and bias_startup_post.tcl on the synthetic records of tests/cases/gen_settle.tcl (in build/cases)
+# sourced by tests/run.tcl, which sets root and counts the results
 
-source tests/lib.tcl
-source meas/raw.tcl
-source meas/settle.tcl
+source [file join $root meas raw.tcl]
+source [file join $root meas settle.tcl]
 
-set cases tests/cases
-exec tclsh $cases/gen_settle.tcl
+set cases [file join $root build cases]
 
 proc rec {name} {
     set raw [meas::read_raw $::cases/$name.raw]
@@ -91,6 +89,3 @@ test post_stuck_gives_no_figure {
 test post_no_raw_gives_no_figure {
     expect_error {post $cases/no_such_run}
 }
-
-puts "settle: $t::passed passed, $t::failed failed"
-exit [expr {$t::failed > 0}]

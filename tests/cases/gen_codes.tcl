@@ -1,7 +1,10 @@
 # writes the synthetic converter outputs that tests/test_codes.tcl reads
 
-set here [file dirname [file normalize [info script]]]
-source [file join $here rawwrite.tcl]
+set src [file dirname [file normalize [info script]]]
+source [file join $src rawwrite.tcl]
+# outputs are built files: build/cases under the project root
+set here [file join [file dirname [file dirname $src]] build cases]
+file mkdir $here
 
 # three conversions, codes 512, 1023 and 37; done one cycle high from 100 ns, every 1 us
 proc frame {codes {midbit -1}} {

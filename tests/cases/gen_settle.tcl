@@ -1,7 +1,9 @@
 # writes the synthetic ascii raw files that tests/test_settle.tcl reads
 # run from the project root: tclsh tests/cases/gen_settle.tcl
 
-set dir [file dirname [info script]]
+# outputs are built files: build/cases under the project root
+set dir [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] build cases]
+file mkdir $dir
 
 # ngspice ascii raw: VECS is a list of {name type}, COLS a list of equal-length columns
 proc write_raw {file what vecs cols} {

@@ -25,10 +25,10 @@ cmp_oos {* output offset storage: mim coupling caps with transmission-gate auto-
  [list \
   {CCP cap_mim_m3_1 {lp outp} 9 9 1 1 "cc: top plate on the latch side; beta >= 0.85 against the latch input"} \
   {CCN cap_mim_m3_1 {ln outn} 9 9 1 1 "cc, same as ccp"} \
-  {MN1 nfet_01v8 {lp az vlcm vssa} 0.42 0.15 1 1 "az switch: minimum, injection over cc is common mode"} \
-  {MP1 pfet_01v8 {lp azb vlcm vdda} 0.42 0.15 1 1 "az switch pmos, cancels part of the nmos charge"} \
-  {MN2 nfet_01v8 {ln az vlcm vssa} 0.42 0.15 1 1 "az switch, same as mn1"} \
-  {MP2 pfet_01v8 {ln azb vlcm vdda} 0.42 0.15 1 1 "az switch, same as mp1"} \
+  {MN1 nfet_01v8_lvt {lp az vlcm vssa} 1 0.15 1 1 "az switch, lvt: with vlcm at 0.83 V mid-rail an svt 0.42/0.15 tg is 4.5 Mohm at ss -40 C, 1.62 V; this pair is 26 kohm (tau 7 ns) so the kick of cycle 14 is gone before az opens"} \
+  {MP1 pfet_01v8_lvt {lp azb vlcm vdda} 1 0.35 1 1 "az switch pmos, lvt at its minimum l; both devices off by 0.5 V or more at mid-rail, so the hold leak stays in pA at ff 125 C"} \
+  {MN2 nfet_01v8_lvt {ln az vlcm vssa} 1 0.15 1 1 "az switch, same as mn1"} \
+  {MP2 pfet_01v8_lvt {ln azb vlcm vdda} 1 0.35 1 1 "az switch, same as mp1"} \
  ] \
 cmp_latch {* nmos-input strongarm latch with pmos precharge, output buffers and a nor sr latch} \
  {vdda io vssa io lp in ln in clk in q out qb out} \

@@ -25,6 +25,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | With shorter loads alone the gain spread over CM reached 18% at ff (gain 3.83 at CM 0.2 V) | the real ff bias (a 30 uA tail) left the pair 0.26 V across drain and source, near triode | load W/L 0.84, whose Vgs is 0.515 V at ff: spread 7.2% |
 | cmp_noise failed its own convergence check at ff | a floor from the models' drain and body resistances into capacitive dividers never settles in power | convergence is judged on the rms (under 1% over the last decade, to 100 GHz) |
 | The noise estimate rose to 0.41, 0.32 and 0.53 mV (tt, ss, ff), over the plan's 0.35 mV and within the 0.6 mV row | smaller output node capacitance and the short loads' own noise, the price of the faster pole | not mended; kept as the trade for the pole, with 0.07 mV left under the row at ff |
+| Codes at ss read 7 LSB off (979 for 972, 47 for 51) while tt and ff were exact (adc_dc, full signoff run of 2026-12-25 11:45) | the comparator decided as if it had 13 mV of offset: at cycle 14 the bottoms return to VIN as az closes, the top plates and preamplifier outputs swing and kick the storage nodes through Cc, and the auto-zero TG (svt 0.42/0.15 at vlcm 0.83 V, mid-rail) is 4.5 MOhm at ss, -40 C, 1.62 V, so lp - ln was still 110 mV when az opened; cmp_offset starts its auto-zero from a balanced operating point and could not see it | lvt TG, nmos 1/0.15 and pmos 1/0.35: 26 kOhm at ss (tau 7 ns against 312.5 ns of az), 2.4 kOhm at tt; adc_dc at every corner holds it |
 
 ## Control (sar_ctrl)
 
@@ -46,3 +47,10 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | At Vd = -1.08 V the code read 54 for 51 (3 LSB) at tt, while +1.08 V was exact | in the bit-8 trial the n side's msb floated in its dead time between VSSA and VREF while bit 8 already fell to VSSA; with half the array floating, the top plate fell to -0.7 V, smpt conducted and the side gained 6.7 mV of charge | each bit connects to VSSA 1.5 to 4 ns after it lets go of VREF (slow pull-down into a gate capacitor in the VSSA predriver), so a trial only moves the top plate towards VCM first; the code is now 51 |
 | The break-before-make logic of every bit made the DAC 1300 transistors, 28 ms a time point | each bit had its own vin interlock and drivers | one vin interlock and one vin gate driver a side (dac_ctl); a bit keeps its VREF/VSSA interlock |
 | The first converter run took 5.4 minutes for one conversion, most of it in the 80-cycle wait | the deck's 1 ns print step capped the time step where nothing moves | a coarser print step; edges still set breakpoints |
+
+## Measurement tests
+
+| what failed | cause | fix |
+|---|---|---|
+| The runner printed "passed 17, failed 0" and exited after the first file; the code, raw and settling tests never ran in CI | test_bisect.tcl and test_settle.tcl each sourced the harness again (resetting its counts) and ended with their own exit | every test file is sourced by tests/run.tcl alone and prints nothing of its own; the runner's last line counts all 50 |
+| The test inputs (raw files) were committed although a generator writes them | the generators wrote beside themselves in tests/cases | the runner builds them into build/cases first; only the generators are committed |

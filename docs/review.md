@@ -23,7 +23,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
-| 1 | a slewing input unbalances the top plates when az opens | fixed | smpt is 0.9 kOhm (tau 2.4 ns on 2.7 pF), so a 3.5 V/us input leaves the plates about 10 mV apart when az opens, inside the preamplifier's linear range | adc_ramp at tt |
+| 1 | a slewing input unbalances the top plates when az opens | fixed | smpt is 0.9 kOhm (tau 2.4 ns on 2.7 pF); a 3.5 V/us input leaves the plates 6.0 mV apart at tt and 8.5 mV at ss when az opens (signoff sim adc_ramp, schematic, 2026-12-25), inside the preamplifier's linear range | az_top_imbalance, a project row at every corner (at most 10 mV, from adc_ramp); adc_ramp runs with 3 mismatch samples, so the comparator has a residual offset and the DAC real bit weights (1 LSB at tt and ss); the transistor sine run against the model is not built yet |
 | 2 | offset bisection redraws the mismatch at each step | fixed | every step moves the input source with alter and runs the transient again without reset, in one ngspice session | cmp_offset repeats one input and requires the same margin; tests/test_bisect.tcl |
 
 ## Found in design
@@ -31,3 +31,4 @@ The plan was reviewed before design work, and a second set of cases came in late
 | failing case | fix | test or run |
 |---|---|---|
 | during a trial a bit that leaves VREF for VSSA while another bit floats in its dead time pulls the top plate to -0.7 V; smpt conducts and the side gains charge, 3 LSB at Vd = -1.08 V | every bit connects to VSSA 1.5 to 4 ns after it lets go of VREF, so the top plate only overshoots towards VCM | adc_dc at every corner |
+| at ss, -40 C the auto-zero switches could not reset the storage nodes after the kick of cycle 14, so the comparator decided with about 13 mV of offset (7 LSB at the six codes) | lvt transmission gates 1/0.15 and 1/0.35, 26 kOhm at ss | adc_dc at every corner (0 LSB at ss, signoff sim adc_dc, schematic, 2026-12-25) |
