@@ -2,15 +2,19 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic demo test check clean
+.PHONY: all cells logic review demo test check clean
 
-all: cells logic
+all: cells logic review
 
 cells:
 	$(TCLSH) scripts/build_cells.tcl
 
 logic:
 	$(TCLSH) scripts/build_logic.tcl
+
+# the review table in the specification's form; doc/design_review.rst is a copy of this output
+review:
+	$(TCLSH) scripts/review_rst.tcl build/doc/design_review.rst
 
 demo: all
 	$(TCLSH) scripts/demo.tcl

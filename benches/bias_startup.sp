@@ -8,8 +8,10 @@ Vdda src 0 pwl(0 0 {ramp_us*1u} {vdd})
 Rdda src vdda 1
 Cdda vdda 0 1n
 
-* pd high for 5 us from 15 us after the ramp, 200 ps edges, through the 50 ohm driver part
-Vpd pdsrc 0 pwl(0 0 {ramp_us*1u + 15u} 0 {ramp_us*1u + 15.0002u} {vdd} {ramp_us*1u + 20u} {vdd} {ramp_us*1u + 20.0002u} 0)
+* pd high for 5 us from 40 us after the ramp, 200 ps edges, through the 50 ohm driver part;
+* 40 us of each window let a start-up of up to 30 us still show its time (it must then stay
+* flat for 10 us), so a slow start prints a time over the 5 us row instead of no figure
+Vpd pdsrc 0 pwl(0 0 {ramp_us*1u + 40u} 0 {ramp_us*1u + 40.0002u} {vdd} {ramp_us*1u + 45u} {vdd} {ramp_us*1u + 45.0002u} 0)
 Xpd pdsrc pd bp_rdig
 
 Xb vdda 0 pd ib_pre vlcm sar_bias
@@ -26,9 +28,9 @@ Vib ldg ib_pre 0
 .save @m.xb.xmp1.msky130_fd_pr__pfet_01v8[gm] @m.xb.xmp1.msky130_fd_pr__pfet_01v8[gds]
 .save @m.xb.xmp2.msky130_fd_pr__pfet_01v8[gm] @m.xb.xmp2.msky130_fd_pr__pfet_01v8[gds]
 
-* 15 us after the ramp, 5 us of pd, 15 us after its release
+* 40 us after the ramp, 5 us of pd, 40 us after its release
 .options method=gear
-.tran 5n {ramp_us*1u + 35u} 0 20n
+.tran 5n {ramp_us*1u + 85u} 0 20n
 
 .control
 run

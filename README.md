@@ -20,6 +20,43 @@ EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC ha
 
 The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp).
 
+## Results
+
+Every figure below is from the schematic (no layout is extracted yet) and was made by the CI run of 2026-12-25 on a clean clone (`make test`, commit 073f061; the benches and circuits it ran are unchanged since, except the start-up bench's longer windows, which do not move its times), read from its build/signoff/eurus_sar/spec/values.csv. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode; the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+
+| figure | row | limit | tt | ss | ff | from |
+|---|---|---|---|---|---|---|
+| comparator offset sigma after auto-zero | offset_az (stretch offset_az_stretch, 1 mV) | at most 2 mV | 0.54 mV | 0.55 mV | 0.71 mV | schematic |
+| comparator offset sigma before auto-zero | offset_raw (stretch, reported) | at most 2 mV | 5.16 mV | 4.75 mV | 5.61 mV | schematic, missed (stretch; on signoff/pending) |
+| comparator delay at 1 mV overdrive | delay | at most 4 ns | 1.65 ns | 2.43 ns | 1.19 ns | schematic |
+| comparator input noise, an estimate from .noise | noise | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.52 mV | schematic, estimate |
+| six DC codes, worst error | codes_tt, codes | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic |
+| power-down current from VDDA | pd_current | at most 2 uA | 0.0009 uA | 0.0001 uA | 0.51 uA | schematic |
+| power at 1 MS/s | power | at most 300 uW | 97.4 uW | | | schematic, control at gate level |
+| bias start-up, worse of a 1 us and 100 us ramp and the pd release | startup | at most 5 us | 0.23 us | 0.32 us | 0.19 us | schematic |
+| ramp through zero, worst code error (3 mismatch samples) | adc_ramp (project) | at most 2 LSB | 1 LSB | | | schematic |
+| top-plate imbalance when az opens | az_top_imbalance (project) | at most 10 mV | 6.0 mV | 8.5 mV | 5.1 mV | schematic |
+| preamplifier gain, lowest over CM 0.2 to 0.6 V | preamp_gain (project) | at least 4 | 5.00 | 5.12 | 4.46 | schematic |
+| preamplifier gain change over CM | preamp_gain_spread (project) | at most 10 % | 2.2 % | 4.3 % | 7.2 % | schematic |
+| SNDR near Nyquist (model) | sndr, sndr_stretch | at least 57 dB | | | | not built yet (the model) |
+
+The model's agreement, the control's bench, reset test and flow are not built yet; signoff/pending lists them with every other open item.
+
+### CI time
+
+The same CI run took 40 minutes on 8 cores, over the 30 minute aim (a row on signoff/pending). Each bench's time, from its run folders (wall time from the first to the last run, and the sum over its runs):
+
+| bench | runs | wall | core-seconds |
+|---|---|---|---|
+| cmp_offset | 270 | 23 min | 10837 |
+| pd_current | 3 | 9.3 min | 1600 |
+| adc_dc | 3 | 7.3 min | 1211 |
+| power | 1 | 16.5 min | 991 |
+| adc_ramp | 6 | 9.3 min | 942 |
+| cmp_delay | 3 | 37 s | 68 |
+| bias_startup, cmp_gain, cmp_noise | 12 | under 5 s | 6 |
+| build and measurement tests | | about 10 s | |
+
 ## Commands
 
 | command | what it does |
@@ -44,10 +81,6 @@ The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU),
 
 The leaf schematics are typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
 
-## Results
-
-RESULTS_TABLE
-
 ## Pins
 
 | pin | direction | level | function |
@@ -61,3 +94,12 @@ RESULTS_TABLE
 | RST_N | input | VDDD | low active, asynchronous assert, synchronous release |
 | PD | input | VDDA | high powers down bias and comparator and holds the control in reset |
 | DOUT[9:0], DONE | output | VDDD | offset binary, code = floor(Vd/LSB) + 512 clipped to 0 to 1023; DONE is high for one cycle when DOUT is new |
+
+## Documents
+
+| file | what it holds |
+|---|---|
+| docs/review.md | the design review: each finding on the plan and each later case, its fix and the test or run that answers it |
+| doc/design_review.rst | the same table in the form the specification keeps it; generated from docs/review.md by scripts/review_rst.tcl (`make review`), and signoff's rebuilt check holds the two equal |
+| docs/failures.md | each design failure met, its cause and its fix |
+| signoff/pending | every row not met yet (with its reason and best figure) and every part not built yet |

@@ -10,6 +10,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | bias_startup read the current as still moving at tt | trapezoidal integration made the sunk current ring by 2.5% between the last points | the deck integrates with gear |
 | The settling time after the ramp took the power-down edge's kick as the final value | the window ran up to the power-down edge | the window ends 50 ns before pd reaches 5% |
 | res_high_po_0p35 was not found | the combined library that the benches load has only the generic res_high_po | generic res_high_po with W = 0.35 |
+| bias_startup could not print a start-up time over about 5 us, and the planted slip with the injector's gate grounded was not counted as caught (signoff: "a crash is no catch", CI run of 2026-12-25) | each window was 15 us and the current must then stay flat for 10 us, so any start slower than 5 us gave no figure, which signoff counts as a crash; a bias that never starts also gives none, by design-review finding 4 | 40 us windows after the ramp and after pd's release, so a start of up to 30 us is timed and fails the row; a second planted slip (start-up sense capacitor 60 x 60 um) starts in 6 us at tt and 8.5 us at ss and is timed; the grounded-gate slip stays a listed miss |
 
 ## Comparator (cmp_core)
 

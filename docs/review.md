@@ -6,10 +6,10 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | # | failing case | severity | fix | test or run |
 |---|---|---|---|---|
-| 1 | auto-zero after the sample instant stores the input's slew as offset | high | az opens at cycle 3 rise while smpt still holds both top plates at VCM; smpt opens at cycle 3 fall; the bottoms leave VIN at cycle 4 rise (rtl/sar_ctrl.sv) | adc_ramp, a project row at tt: two conversions of a 3.5 V/us ramp through zero; the transistor sine run against the model is not built yet |
+| 1 | auto-zero after the sample instant stores the input's slew as offset | high | az opens at cycle 3 rise while smpt still holds both top plates at VCM; smpt opens at cycle 3 fall; the bottoms leave VIN at cycle 4 rise (rtl/sar_ctrl.sv) | adc_ramp, a project row at tt: two conversions of a 3.5 V/us ramp through zero, with 3 mismatch samples; az_top_imbalance at every corner; the transistor sine run against the model is not built yet |
 | 2 | no headroom for the preamplifier pair at CM 0.2 V, ff, 125 C | high | pfet_01v8_lvt pair in a well tied to VDDA, nfet_01v8_lvt diode loads, cross-coupled sinks beside them | cmp_gain at every corner prints the gain at CM 0.2, 0.4 and 0.6 V, held by the project rows preamp_gain (at least 4) and preamp_gain_spread (at most 10%); cmp_offset at CM 0.2 and 0.6 V at ss and ff |
 | 3 | the start-up fights the power-down clamps | high | pd opens the injector through a series device and holds its gate low through the NOR; the sense node is re-armed low, not forced to the running state, because nothing would discharge it after release and the bias would not start again; nothing flows, since the sense device is off in power-down | pd_current at every corner; bias_startup releases pd and times the restart |
-| 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_injector_gate_grounded |
+| 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_sense_cap_oversized (a slow start, 6 us at tt, which the bench times and the row fails); the planted fault startup_injector_gate_grounded leaves the bias at zero, so the bench gives no figure, which signoff counts as a crash and not a catch: a listed miss on signoff/pending |
 | 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); the leak in the model's DAC bench is not built yet |
 | 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | split-supply runs of pd_current and adc_dc, outside CI: not built yet |
 | 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches | not built yet (the model) |
