@@ -22,7 +22,7 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and was made by the CI run of 2026-12-25 on a clean clone (`make test`, commit 073f061; the benches and circuits it ran are unchanged since, except the start-up bench's longer windows, which do not move its times), read from its build/signoff/eurus_sar/spec/values.csv. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode; the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below is from the schematic (no layout is extracted yet) and was made by the CI run of 2026-12-25 on a clean clone (`make test`, commit 07bd59c), read from its build/signoff/eurus_sar/spec/values.csv; the CI run before it, at 073f061, gave the same figures. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode; the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -44,18 +44,18 @@ The model's agreement, the control's bench, reset test and flow are not built ye
 
 ### CI time
 
-The same CI run took 40 minutes on 8 cores, over the 30 minute aim (a row on signoff/pending). Each bench's time, from its run folders (wall time from the first to the last run, and the sum over its runs):
+The same CI run took 40 minutes (2398 s) on 8 cores, over the 30 minute aim (a row on signoff/pending). Building and the measurement tests take seconds. signoff started cmp_offset's 270 runs first, on all 8 cores, for 24 minutes; the converter benches then ran side by side, and the power bench (16 minutes) was the last to end. Times per run are read from each run folder's files:
 
-| bench | runs | wall | core-seconds |
+| bench | runs | each run | core-seconds |
 |---|---|---|---|
-| cmp_offset | 270 | 23 min | 10837 |
-| pd_current | 3 | 9.3 min | 1600 |
-| adc_dc | 3 | 7.3 min | 1211 |
-| power | 1 | 16.5 min | 991 |
-| adc_ramp | 6 | 9.3 min | 942 |
-| cmp_delay | 3 | 37 s | 68 |
-| bias_startup, cmp_gain, cmp_noise | 12 | under 5 s | 6 |
-| build and measurement tests | | about 10 s | |
+| cmp_offset | 270 | about 40 s | 11300 |
+| power | 1 | 16.1 min | 965 |
+| pd_current | 3 | 9.1 min | 1600 |
+| adc_dc | 3 | 5.6 to 6.5 min | 1150 |
+| adc_ramp | 6 | 2.3 to 2.6 min | 890 |
+| cmp_delay | 3 | under 25 s | 64 |
+| bias_startup, cmp_gain, cmp_noise | 12 | under 2 s | 8 |
+| faults (the start-up slips) | 12 | under 1 s | 3 |
 
 ## Commands
 
