@@ -7,8 +7,8 @@ cmp_delay: clock-to-output delay at 1 mV overdrive after auto-zero, both polarit
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd shared with the core
-Xbias vdda 0 pd ib_pre vlcm sar_bias
+* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd through the core's shifter
+Xbias vdda 0 pda ib_pre vlcm sar_bias
 
 * top plates at 0.4 V through az; from the first trial on, +1 mV and -1 mV in turn, a trial a cycle
 Vcm cm 0 dc 0.4
@@ -29,7 +29,7 @@ xrclk clk_src clkc bp_rdig
 Vpd pd_src 0 dc 0
 xrpd pd_src pd bp_rdig
 
-xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd cmp cmp_core
+xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd pda cmp cmp_core
 
 * next stage: a flip-flop's d input
 Cff cmp 0 2f

@@ -4,8 +4,8 @@ cmp_gain: preamp low-frequency gain at input common mode 0.2, 0.4 and 0.6 V, and
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd shared with the core
-Xbias vdda 0 pd ib_pre vlcm sar_bias
+* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd through the core's shifter
+Xbias vdda 0 pda ib_pre vlcm sar_bias
 
 * input common mode and differential, each input through 1k into the top-plate capacitance
 Vcm cm 0 dc 0.4
@@ -26,7 +26,7 @@ Vpd pd_src 0 dc 0
 xrpd pd_src pd bp_rdig
 Cff cmp 0 2f
 
-xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd cmp cmp_core
+xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd pda cmp cmp_core
 
 .control
 set num_threads=1

@@ -4,8 +4,8 @@ cmp_noise: comparator input-referred noise, an estimate from .noise of the pream
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd shared with the core
-Xbias vdda 0 pd ib_pre vlcm sar_bias
+* the real bias: ib_pre sunk from the preamp's tail diode, vlcm with its own decoupling; pd through the core's shifter
+Xbias vdda 0 pda ib_pre vlcm sar_bias
 
 Vcm cm 0 dc 0.4
 Vd vd 0 dc 0 ac 1
@@ -25,7 +25,7 @@ Vpd pd_src 0 dc 0
 xrpd pd_src pd bp_rdig
 Cff cmp 0 2f
 
-xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd cmp cmp_core
+xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd pda cmp cmp_core
 
 * ac-only test currents into the latch side, zero but in the cc measurement below
 Iccp 0 xdut.lp dc 0 ac 0

@@ -44,9 +44,9 @@ $includes.include [file join $root benches parts.spice]
 xvdda vdda 0 bp_supply v={vdd}
 xvddd vddd 0 bp_supply v={vddd}
 
-* the real bias, pd shared with the core (its netlist from build/cells, not in the signoff netlist)
+* the real bias, pd through the core's shifter (its netlist from build/cells, not in the signoff netlist)
 .include $biasnet
-Xbias vdda 0 pd ib_pre vlcm sar_bias
+Xbias vdda 0 pda ib_pre vlcm sar_bias
 
 * common mode and differential: vcmz, vdz while az is closed; vcmt, vdt from the first trial on
 Vcmz cmz 0 dc 0.4
@@ -71,7 +71,7 @@ xrclk clk_src clkc bp_rdig
 Vpd pd_src 0 dc 0
 xrpd pd_src pd bp_rdig
 
-xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd cmp cmp_core
+xdut vdda 0 vddd 0 inp inn ib_pre vlcm az clkc pd pda cmp cmp_core
 Cff cmp 0 3f
 
 .control

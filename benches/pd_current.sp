@@ -11,7 +11,7 @@ Xvcm vcm 0 bp_vcm
 Xclk clk 0 bp_clk v={vddd}
 Vrst rst_src 0 {vddd}
 Xrst rst_src rst_n bp_rdig
-Vpd pd_src 0 {vdd}
+Vpd pd_src 0 {vddd}
 Xpd pd_src pd bp_rdig
 Vinp sp 0 {0.6 + 0}
 Vinn sn 0 {0.6 + 0}

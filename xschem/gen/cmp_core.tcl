@@ -65,7 +65,7 @@ ls_up {* cross-coupled pmos level shifter, vddd to vdda, zero static current, tr
  {} \
  [list \
   {MP1 pfet_01v8 {inb in vddd vddd} 0.42 0.15 1 1 "input inverter on vddd"} \
-  {MN1 nfet_01v8 {inb in vssd vssd} 0.42 0.15 1 1 "input inverter"} \
+  {MN1 nfet_01v8 {inb in vssd vssa} 0.42 0.15 1 1 "input inverter; body on the substrate (vssa)"} \
   {MN2 nfet_01v8 {xb in vssa vssa} 1 0.15 1 1 "pull-down: stronger than the pmos at vddd 1.62 vdda 1.98"} \
   {MN3 nfet_01v8 {x inb vssa vssa} 1 0.15 1 1 "pull-down"} \
   {MP2 pfet_01v8 {xb x vdda vdda} 0.42 0.15 1 1 "cross-coupled, weak"} \
@@ -80,13 +80,13 @@ ls_dn {* cross-coupled pmos level shifter, vdda to vddd, differential input, zer
  {} \
  {} \
  [list \
-  {MN2 nfet_01v8 {xb in vssd vssd} 1 0.15 1 1 "pull-down: works with vdda below vddd"} \
-  {MN3 nfet_01v8 {x inb vssd vssd} 1 0.15 1 1 "pull-down"} \
+  {MN2 nfet_01v8 {xb in vssd vssa} 1 0.15 1 1 "pull-down: works with vdda below vddd"} \
+  {MN3 nfet_01v8 {x inb vssd vssa} 1 0.15 1 1 "pull-down"} \
   {MP2 pfet_01v8 {xb x vddd vddd} 0.42 0.15 1 1 "cross-coupled, weak"} \
   {MP3 pfet_01v8 {x xb vddd vddd} 0.42 0.15 1 1 "cross-coupled, weak"} \
   {MP4 pfet_01v8 {out xb vddd vddd} 0.84 0.15 1 1 "output inverter: out = in"} \
-  {MN4 nfet_01v8 {out xb vssd vssd} 0.42 0.15 1 1 "output inverter"} \
+  {MN4 nfet_01v8 {out xb vssd vssa} 0.42 0.15 1 1 "output inverter"} \
   {MP5 pfet_01v8 {xd x vddd vddd} 0.84 0.15 1 1 "dummy inverter: equal load on x and xb"} \
-  {MN5 nfet_01v8 {xd x vssd vssd} 0.42 0.15 1 1 "dummy inverter"} \
+  {MN5 nfet_01v8 {xd x vssd vssa} 0.42 0.15 1 1 "dummy inverter"} \
  ] \
 ]
