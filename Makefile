@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic review demo test check clean
+.PHONY: all cells logic review demo test check crossings split clean
 
 all: cells logic review
 
@@ -24,6 +24,13 @@ check:
 
 test: all check
 	$(TCLSH) scripts/signoff_all.tcl
+
+# outside ci: each block's shortest bench at the crossings of the ranges, and split supplies
+crossings: all
+	$(TCLSH) scripts/sweep.tcl sweeps/crossings.toml bias_startup cmp_gain cmp_delay cmp_noise pd_current
+
+split: all
+	$(TCLSH) scripts/sweep.tcl sweeps/split.toml pd_current adc_dc
 
 clean:
 	$(TCLSH) scripts/clean.tcl

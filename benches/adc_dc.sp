@@ -15,10 +15,10 @@ Xpd pd_src pd bp_rdig
 
 * vd = +1.08, -1.08, +0.648, -0.216, +0.216, -0.648 V at cm 0.6 V; each changes during the trials of
 * the conversion before it, well away from its own tracking window
-Vinp sp 0 pwl(0 1.14 5600n 1.14 5600.2n 0.06 6600n 0.06 6600.2n 0.924 7600n 0.924 7600.2n 0.492
-+ 8600n 0.492 8600.2n 0.708 9600n 0.708 9600.2n 0.276)
-Vinn sn 0 pwl(0 0.06 5600n 0.06 5600.2n 1.14 6600n 1.14 6600.2n 0.276 7600n 0.276 7600.2n 0.708
-+ 8600n 0.708 8600.2n 0.492 9600n 0.492 9600.2n 0.924)
+Vinp sp 0 pwl(0 1.14 1600n 1.14 1600.2n 0.06 2600n 0.06 2600.2n 0.924 3600n 0.924 3600.2n 0.492
++ 4600n 0.492 4600.2n 0.708 5600n 0.708 5600.2n 0.276)
+Vinn sn 0 pwl(0 0.06 1600n 0.06 1600.2n 1.14 2600n 1.14 2600.2n 0.276 3600n 0.276 3600.2n 0.708
++ 4600n 0.708 4600.2n 0.492 5600n 0.492 5600.2n 0.924)
 Xrinp sp vinp bp_rin
 Xrinn sn vinn bp_rin
 
@@ -42,7 +42,7 @@ Cdone done 0 2f
 + v(dout3) v(dout2) v(dout1) v(dout0)
 
 .control
-tran 5n 11300n
+tran 5n 7300n
 write adc.raw v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0)
 .endc

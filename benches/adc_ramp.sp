@@ -13,10 +13,10 @@ Xrst rst_src rst_n bp_rdig
 Vpd pd_src 0 0
 Xpd pd_src pd bp_rdig
 
-* vd rises from -1 V to +1 V at 3.5 V/us through the first sample instant (5531 ns) and falls back
-* through the second (6531 ns); it slews during tracking, auto-zero and the sample alike
-Vinp sp 0 pwl(0 0.1 5250n 0.1 5821.4n 1.1 6250n 1.1 6821.4n 0.1)
-Vinn sn 0 pwl(0 1.1 5250n 1.1 5821.4n 0.1 6250n 0.1 6821.4n 1.1)
+* vd rises from -1 V to +1 V at 3.5 V/us through the first sample instant (1531 ns) and falls back
+* through the second (2531 ns); it slews during tracking, auto-zero and the sample alike
+Vinp sp 0 pwl(0 0.1 1250n 0.1 1821.4n 1.1 2250n 1.1 2821.4n 0.1)
+Vinn sn 0 pwl(0 1.1 1250n 1.1 1821.4n 0.1 2250n 0.1 2821.4n 1.1)
 Xrinp sp vinp bp_rin
 Xrinn sn vinn bp_rin
 
@@ -39,7 +39,7 @@ Cdone done 0 2f
 + v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 
 .control
-tran 5n 7300n
+tran 5n 3300n
 write adc.raw v(vinp) v(vinn) v(smpt) v(az) v(xadc.topp) v(xadc.topn) v(done) v(dout9) v(dout8)
 + v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 .endc

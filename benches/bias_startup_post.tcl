@@ -1,11 +1,12 @@
-# bias_startup: settle_us from the deck's raw file in $SIGNOFF_DIR; no figure unless it is real
+# bias_startup: settle_us and the final current from the deck's raw file in $SIGNOFF_DIR
 # run from the project root: tclsh benches/bias_startup_post.tcl
 
 source [file join [file dirname [info script]] .. meas raw.tcl]
 source [file join [file dirname [info script]] .. meas settle.tcl]
 
 # nominal 5 uA spreads as T/R, about x0.65 to x1.5 (3.3 to 7.5 uA); 3 to 8 uA leaves a margin
-# and still rejects a bias stuck at zero (pA) or one that found another operating point
+# and still rejects a bias stuck at zero (pA) or one that found another operating point.
+# a bias that never settles in a window reads as the whole window (40 us), which fails the row
 set lo 3e-6
 set hi 8e-6
 set tol 0.02
@@ -56,4 +57,14 @@ set windows [list [list $tramp [expr {$tpd_on - 50e-9}]] [list $tpd_off [lindex 
 if {[catch {meas::settle_worst $t $ib $windows $tol $min_flat $lo $hi} s]} {
     fail $s
 }
+
+# final current of each window, the lower one printed: a stuck start shows here too
+set ifinal ""
+foreach w $windows {
+    set i [meas::at $t $ib [lindex $w 1]]
+    if {$ifinal eq "" || $i < $ifinal} {
+        set ifinal $i
+    }
+}
 puts [format "settle_us = %.4g" [expr {$s * 1e6}]]
+puts [format "ib_final_ua = %.4g" [expr {$ifinal * 1e6}]]

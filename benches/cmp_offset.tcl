@@ -92,7 +92,7 @@ if {[catch {
         set out [meas::ng_cmd $ng [list \
             "destroy all" \
             "alter vdt dc = $x" \
-            "tran 0.2n $::tstop" \
+            "tran 5n $::tstop" \
             "meas tran vq find v(cmp) at=$tdec" \
             "meas tran vlp find v(xdut.lp) at=[expr {$tclk - 1e-9}]" \
             "meas tran vln find v(xdut.ln) at=[expr {$tclk - 1e-9}]" \

@@ -14,8 +14,8 @@ Vpd pd_src 0 0
 Xpd pd_src pd bp_rdig
 
 * vd = +0.3 V, then -0.5 V: two ordinary codes
-Vinp sp 0 pwl(0 0.75 5600n 0.75 5600.2n 0.35)
-Vinn sn 0 pwl(0 0.45 5600n 0.45 5600.2n 0.85)
+Vinp sp 0 pwl(0 0.75 1600n 0.75 1600.2n 0.35)
+Vinn sn 0 pwl(0 0.45 1600n 0.45 1600.2n 0.85)
 Xrinp sp vinp bp_rin
 Xrinn sn vinn bp_rin
 
@@ -37,14 +37,14 @@ Cdone done 0 2f
 .save v(done) v(xvdda.src) v(xvddd.src) v(xvref.src) i(v.xvdda.vs) i(v.xvddd.vs) i(v.xvref.vs)
 
 .control
-tran 5n 7300n
-* two whole frames: the first starts with cycle 14 at 5187.5 ns
+tran 5n 3300n
+* two whole frames: the first starts with cycle 14 at 1187.5 ns
 let pa = v(xvdda.src) * -i(v.xvdda.vs)
 let pd = v(xvddd.src) * -i(v.xvddd.vs)
 let pr = v(xvref.src) * -i(v.xvref.vs)
-meas tran pa_mean avg pa from=5187.5n to=7187.5n
-meas tran pd_mean avg pd from=5187.5n to=7187.5n
-meas tran pr_mean avg pr from=5187.5n to=7187.5n
+meas tran pa_mean avg pa from=1187.5n to=3187.5n
+meas tran pd_mean avg pd from=1187.5n to=3187.5n
+meas tran pr_mean avg pr from=1187.5n to=3187.5n
 * both frames must have ended with done; a failed measure voids the figure
 meas tran tdone2 when v(done)=0.8 rise=2
 let vdda_uw = pa_mean * 1e6

@@ -3,9 +3,10 @@
 namespace eval meas {}
 
 # seconds after T0 until VALUES stays within TOL_FRAC of its final (last) value.
-# Errors, rather than a number, when the final value is outside LO..HI (a bias stuck
-# at zero or running away), when it was not flat within the band for the last MIN_FLAT
-# seconds (still moving), or when the record after T0 is shorter than MIN_FLAT.
+# A record that never settles gives its whole length after T0, so a stuck bias fails any
+# row shorter than the window instead of leaving no figure: the final value outside LO..HI
+# (stuck at zero or running away), or not flat within the band for the last MIN_FLAT
+# seconds (still moving). Errors on bad input, or a record after T0 shorter than MIN_FLAT.
 proc meas::settle {times values t0 tol_frac min_flat lo hi} {
     foreach {name x} [list t0 $t0 tol_frac $tol_frac min_flat $min_flat lo $lo hi $hi] {
         if {![string is double -strict $x]} {
@@ -28,7 +29,7 @@ proc meas::settle {times values t0 tol_frac min_flat lo hi} {
     }
     set final [lindex $values end]
     if {$final < $lo || $final > $hi} {
-        error "settle: final value $final outside $lo .. $hi (stuck or runaway)"
+        return [expr {$tend - $t0}]
     }
     set band [expr {$tol_frac * abs($final)}]
 
@@ -58,7 +59,7 @@ proc meas::settle {times values t0 tol_frac min_flat lo hi} {
     set edge [expr {$va > $final ? $final + $band : $final - $band}]
     set tin [expr {$ta + ($edge - $va) * ($tb - $ta) / ($vb - $va)}]
     if {$tin > $tend - $min_flat} {
-        error "settle: still moving: within [expr {100.0 * $tol_frac}]% of $final only from $tin s, less than $min_flat s before the end $tend s"
+        return [expr {$tend - $t0}]
     }
     return [expr {$tin - $t0}]
 }
@@ -82,7 +83,7 @@ proc meas::window {times values t1 t2} {
 }
 
 # the longest of meas::settle over several windows {t0 t1} of one record, each judged
-# on its own final value; any window that fails fails the whole
+# on its own final value; a window that can't be judged fails the whole
 proc meas::settle_worst {times values windows tol_frac min_flat lo hi} {
     if {[llength $windows] == 0} {
         error "settle_worst: no windows"

@@ -1,6 +1,9 @@
 `timescale 1ns / 1ps
 
-module sar_ctrl (
+module sar_ctrl #(
+    // clocks from reset or pd release to the first sample; the bias start-up limit is 5 us (80 cycles)
+    parameter int WAIT = 80
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       pd,
@@ -13,8 +16,6 @@ module sar_ctrl (
     output logic [9:0] dout,
     output logic       done
 );
-
-    localparam int WAIT = 80;
 
     // asynchronous assert, synchronous release; pd holds the same reset
     logic       arst_n;
@@ -36,12 +37,14 @@ module sar_ctrl (
     logic q_n;      // negedge half of clkc
 
     logic       run;
-    logic [6:0] wcnt;
+    localparam int WAIT_BITS = $clog2(WAIT + 1);
+
+    logic [WAIT_BITS-1:0] wcnt;
     logic [3:0] cnt;    // cycle number, set by the rising edge that starts the cycle
     logic       go;
     logic [3:0] nxt;
 
-    assign go  = run | (wcnt == 7'(WAIT - 1));
+    assign go  = run | (wcnt == WAIT_BITS'(WAIT - 1));
     assign nxt = run ? cnt + 4'd1 : 4'd14;
 
     // trial bookkeeping for the cycle that starts at this rising edge
@@ -76,7 +79,7 @@ module sar_ctrl (
             done <= 1'b0;
             q_p  <= 1'b0;
         end else begin
-            if (!run) wcnt <= wcnt + 7'd1;
+            if (!run) wcnt <= wcnt + 1'b1;
             run  <= go;
             cnt  <= go ? nxt : cnt;
             s_p  <= !(run && nxt >= 4'd4 && nxt <= 4'd13);

@@ -29,11 +29,12 @@ test t0_counts_from_t0 {
     # from 0.5 us the same entry time reads 0.5 us longer
     expect_near [settle settle_clean 0.5e-6] 1.2824e-6 0.01e-6
 }
-test stuck_at_zero_fails {
-    expect_error {settle settle_stuck}
+# a record that never settles reads as its whole length after t0 (16 us record, t0 1 us)
+test stuck_at_zero_gives_window {
+    expect_near [settle settle_stuck] 15e-6 1e-12
 }
-test still_rising_fails {
-    expect_error {settle settle_rising}
+test still_rising_gives_window {
+    expect_near [settle settle_rising] 15e-6 1e-12
 }
 test truncated_file_fails {
     expect_error {rec settle_truncated}
@@ -41,9 +42,9 @@ test truncated_file_fails {
 test missing_file_fails {
     expect_error {rec settle_nonexistent}
 }
-test above_range_fails {
+test above_range_gives_window {
     lassign [rec settle_clean] t v
-    expect_error {meas::settle $t $v 1e-6 0.02 10e-6 1e-6 4e-6}
+    expect_near [meas::settle $t $v 1e-6 0.02 10e-6 1e-6 4e-6] 15e-6 1e-12
 }
 test unequal_vectors_fail {
     lassign [rec settle_clean] t v
@@ -77,14 +78,28 @@ proc post {dir} {
 test post_worse_of_ramp_and_release {
     foreach c {startup_ab startup_ba} {
         set out [post $cases/$c]
-        if {![regexp {^settle_us = (\S+)$} $out -> s]} {
+        if {![regexp -line {^settle_us = (\S+)$} $out -> s]} {
             error "$c: post printed '$out'"
         }
         expect_near $s 0.7824 0.01
+        if {![regexp -line {^ib_final_ua = (\S+)$} $out -> i]} {
+            error "$c: post printed '$out'"
+        }
+        expect_near $i 5.0 0.01
     }
 }
-test post_stuck_gives_no_figure {
-    expect_error {post $cases/startup_stuck}
+# stuck in both windows: the longer window (pd release at 21 us to the end at 36 us) is printed,
+# three times the 5 us row, and the final current fails its 3 uA floor
+test post_stuck_gives_failing_figures {
+    set out [post $cases/startup_stuck]
+    if {![regexp -line {^settle_us = (\S+)$} $out -> s]} {
+        error "post printed '$out'"
+    }
+    expect_near $s 15.0 1e-6
+    if {![regexp -line {^ib_final_ua = (\S+)$} $out -> i]} {
+        error "post printed '$out'"
+    }
+    expect_near $i 3e-6 1e-9
 }
 test post_no_raw_gives_no_figure {
     expect_error {post $cases/no_such_run}

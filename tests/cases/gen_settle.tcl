@@ -62,11 +62,11 @@ write_raw [file join $dir settle_over.raw] "exponential fall from 10 uA to 5 uA 
 
 # a bias that never starts: a few pA, flat
 lassign [record 16e-6 $dt {expr {3e-12 + 0 * $t}}] t v
-write_raw [file join $dir settle_stuck.raw] "bias stuck at zero (3 pA flat); must give no figure" $iv [list $t $v]
+write_raw [file join $dir settle_stuck.raw] "bias stuck at zero (3 pA flat); gives its whole window" $iv [list $t $v]
 
 # still rising at the end: tau 10 us, ends at 3.9 uA, inside 3 to 8 uA
 lassign [record 16e-6 $dt {expr {$t < 1e-6 ? 0.0 : 5e-6 * (1 - exp(-($t - 1e-6) / 10e-6))}}] t v
-write_raw [file join $dir settle_rising.raw] "still rising at the end (tau 10 us); must give no figure" $iv [list $t $v]
+write_raw [file join $dir settle_rising.raw] "still rising at the end (tau 10 us); gives its whole window" $iv [list $t $v]
 
 # the clean record cut off in the middle of its values
 set f [open [file join $dir settle_clean.raw]]; set text [read $f]; close $f
@@ -109,7 +109,7 @@ set sv {{time time} {i(vib) current} {v(vlcm) voltage} {v(src) voltage} {v(pd) v
 foreach {name taua taub i0 what} {
     startup_ab 0.2e-6 0.1e-6 5e-6 "ramp settles 0.7824 us, pd release 0.3912 us: settle_us 0.7824"
     startup_ba 0.1e-6 0.2e-6 5e-6 "ramp settles 0.3912 us, pd release 0.7824 us: settle_us 0.7824"
-    startup_stuck 0.2e-6 0.1e-6 3e-12 "bias stuck at a few pA throughout; no figure"
+    startup_stuck 0.2e-6 0.1e-6 3e-12 "bias stuck at a few pA throughout; settle_us is the longer window, 15 us"
 } {
     file mkdir [file join $dir $name]
     write_raw [file join $dir $name bias_startup.raw] $what $sv [startup $taua $taub $i0]
