@@ -9,7 +9,7 @@ set cells {
     cmp_core {leaves {cmp_preamp cmp_oos cmp_latch ls_up ls_dn} upper {cells/cmp_core.spice}}
 }
 
-# the leaf schematics are typed out from their device tables first
+# the generated leaf schematics are typed out from their device tables first
 foreach table [lsort [glob xschem/gen/*.tcl]] {
     if {[file tail $table] eq "gen_sch.tcl"} continue
     exec tclsh xschem/gen/gen_sch.tcl $table xschem >@ stdout 2>@ stderr

@@ -79,7 +79,7 @@ The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU),
 | eurus_sar | the analog macro with the control's ports | cells/eurus_sar.spice |
 | sar_ctrl | SAR control | rtl/sar_ctrl.sv |
 
-The leaf schematics are typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
+The comparator core's leaves (cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn) are drawn in xschem, wired, with the reason for each size beside its device. The DAC's leaves and sar_bias are still typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so for those cells the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
 
 ## Pins
 

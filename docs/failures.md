@@ -27,6 +27,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | cmp_noise failed its own convergence check at ff | a floor from the models' drain and body resistances into capacitive dividers never settles in power | convergence is judged on the rms (under 1% over the last decade, to 100 GHz) |
 | The noise estimate rose to 0.41, 0.32 and 0.53 mV (tt, ss, ff), over the plan's 0.35 mV and within the 0.6 mV row | smaller output node capacitance and the short loads' own noise, the price of the faster pole | not mended; kept as the trade for the pole, with 0.07 mV left under the row at ff |
 | Codes at ss read 7 LSB off (979 for 972, 47 for 51) while tt and ff were exact (adc_dc, full signoff run of 2026-12-25 11:45) | the comparator decided as if it had 13 mV of offset: at cycle 14 the bottoms return to VIN as az closes, the top plates and preamplifier outputs swing and kick the storage nodes through Cc, and the auto-zero TG (svt 0.42/0.15 at vlcm 0.83 V, mid-rail) is 4.5 MOhm at ss, -40 C, 1.62 V, so lp - ln was still 110 mV when az opened; cmp_offset starts its auto-zero from a balanced operating point and could not see it | lvt TG, nmos 1/0.15 and pmos 1/0.35: 26 kOhm at ss (tau 7 ns against 312.5 ns of az), 2.4 kOhm at tt; adc_dc at every corner holds it |
+| The first wired drawing of ls_up gave no netlist (xschem exit status 10) | the complement inverter's gate was joined to x by a label, but the drawn x node had no label of its own, so xschem saw two nets | the x node carries an x label; netgen then matched every drawn cmp_core leaf against its generated netlist, properties included |
 
 ## Control (sar_ctrl)
 
