@@ -41,6 +41,9 @@ Cdone done 0 2f
 .save v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0)
 
+* klu takes a quarter to a half off the transient of the whole converter
+.option klu
+
 .control
 tran 5n 7300n
 write adc.raw v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)

@@ -24,6 +24,9 @@ Xlogic vddd 0 clk rst_n pd cmp smp smpt az clkc dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 
 
 .save i(v.xvdda.vs) i(v.xvddd.vs) i(v.xvref.vs)
 
+* klu takes a quarter to a half off the transient of the whole converter
+.option klu
+
 .control
 tran 5n 1u
 let idda = -i(v.xvdda.vs)

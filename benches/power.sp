@@ -36,6 +36,9 @@ Cdone done 0 2f
 
 .save v(done) v(xvdda.src) v(xvddd.src) v(xvref.src) i(v.xvdda.vs) i(v.xvddd.vs) i(v.xvref.vs)
 
+* klu takes a quarter to a half off the transient of the whole converter
+.option klu
+
 .control
 tran 5n 3300n
 * two whole frames: the first starts with cycle 14 at 1187.5 ns

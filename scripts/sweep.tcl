@@ -15,7 +15,7 @@ file mkdir build/sweeps
 
 set log [open build/sweeps/$name.log w]
 puts $log "# signoff sim $config $benches, [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]"
-set status [catch {exec signoff sim $config {*}$benches --out $out 2>@1} text]
+set status [catch {exec signoff sim $config {*}$benches -j 3 --out $out 2>@1} text]
 puts $log $text
 close $log
 puts $text

@@ -17,16 +17,16 @@ T {pair 40/1.5 lvt: wide for gm/id
 and matching, l 1.5 for low gds
 at cm 0.2 hot, well on vdda
 lifts the source there} 380 -285 0 0 0.2 0.2 {}
-T {diode load: small gate area
-for an output pole under 3 ns
-(raw offset about 6 mV,
-auto-zeroed), w/l 0.84 keeps
-vgs low for the pair at
-ff 125 C cm 0.2} 160 130 0 0 0.2 0.2 {}
+T {diode load: 14 units of 0.42/0.5,
+small units for the output pole
+(2.8 ns at tt, 3.7 ns at ss),
+w/l 0.84 a unit keeps vgs low,
+so the pair stays saturated at
+cm 0.2, ff 125 C, vdda 1.62 V} 160 130 0 0 0.2 0.2 {}
 T {sink, gate on the other
-output: takes 6/14 of the
+output: takes 11/25 of the
 current and cancels part of
-the diode gm, r = 6/8 sets
+the diode gm, r = 11/14 sets
 a = (gm/id ratio)(1+r)/(1-r)} 380 130 0 0 0.2 0.2 {}
 T {sink, as mn3} 600 130 0 0 0.2 0.2 {}
 T {diode load, as mn1} 740 130 0 0 0.2 0.2 {}
@@ -148,7 +148,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=8
+mult=14
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -160,7 +160,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=8
+mult=14
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -172,7 +172,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=6
+mult=11
 model=nfet_01v8_lvt
 spiceprefix=X
 }
@@ -184,7 +184,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-mult=6
+mult=11
 model=nfet_01v8_lvt
 spiceprefix=X
 }
