@@ -11,6 +11,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | The settling time after the ramp took the power-down edge's kick as the final value | the window ran up to the power-down edge | the window ends 50 ns before pd reaches 5% |
 | res_high_po_0p35 was not found | the combined library that the benches load has only the generic res_high_po | generic res_high_po with W = 0.35 |
 | bias_startup could not print a start-up time over about 5 us, and the planted slip with the injector's gate grounded was not counted as caught (signoff: "a crash is no catch", CI run of 2026-12-25) | each window was 15 us and the current must then stay flat for 10 us, so any start slower than 5 us gave no figure, which signoff counts as a crash; a bias that never starts also gives none, by design-review finding 4 | 40 us windows after the ramp and after pd's release, so a start of up to 30 us is timed and fails the row; a second planted slip (start-up sense capacitor 60 x 60 um) starts in 6 us at tt and 8.5 us at ss and is timed; the grounded-gate slip stays a listed miss |
+| The planted slip with the injector's gate grounded was still a crash, not a catch | meas::settle refused a figure for a bias that never starts, as the first wording of design-review finding 4 asked, and signoff counts a run without a figure as a crash | a record that never settles reads as its whole window (40 us in the bench), and the post prints the lower of the two windows' final currents (ib_final_ua) against a 3 to 8 uA project row; with the slip the bench prints 40 us and 1.9e-5 uA at tt (signoff sim bias_startup in a patched copy, schematic, 2026-12-25) |
 
 ## Comparator (cmp_core)
 
@@ -28,6 +29,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | The noise estimate rose to 0.41, 0.32 and 0.53 mV (tt, ss, ff), over the plan's 0.35 mV and within the 0.6 mV row | smaller output node capacitance and the short loads' own noise, the price of the faster pole | not mended; kept as the trade for the pole, with 0.07 mV left under the row at ff |
 | Codes at ss read 7 LSB off (979 for 972, 47 for 51) while tt and ff were exact (adc_dc, full signoff run of 2026-12-25 11:45) | the comparator decided as if it had 13 mV of offset: at cycle 14 the bottoms return to VIN as az closes, the top plates and preamplifier outputs swing and kick the storage nodes through Cc, and the auto-zero TG (svt 0.42/0.15 at vlcm 0.83 V, mid-rail) is 4.5 MOhm at ss, -40 C, 1.62 V, so lp - ln was still 110 mV when az opened; cmp_offset starts its auto-zero from a balanced operating point and could not see it | lvt TG, nmos 1/0.15 and pmos 1/0.35: 26 kOhm at ss (tau 7 ns against 312.5 ns of az), 2.4 kOhm at tt; adc_dc at every corner holds it |
 | The first wired drawing of ls_up gave no netlist (xschem exit status 10) | the complement inverter's gate was joined to x by a label, but the drawn x node had no label of its own, so xschem saw two nets | the x node carries an x label; netgen then matched every drawn cmp_core leaf against its generated netlist, properties included |
+| At the crossing ff, 125 C, VDDA 1.62 V the preamplifier gain fell to 3.94 at CM 0.2 V, 15.4% below its value at CM 0.4 V (make crossings, schematic, 2026-12-25) | with VDDA low the pair's well sits closer to its source, so the body effect lifts the source less; at CM 0.2 V the pair had 0.25 V across it against a Vdsat of 0.17 V, and its gds rose from 2.0 to 6.8 uS, which loads an output whose diode conductance is mostly cancelled by the sinks | 14 diode units and 11 sink units of 0.42/0.5 in place of 8 and 6: the wider diodes sit lower, so the pair keeps its headroom, and the ratio 11/14 keeps the gain; 4.41 at CM 0.2 V there (spread 8.4%), 4.74 to 5.39 at the three corners, offset sigma after auto-zero at that crossing and CM 0.2 V 0.74 mV in place of 1.24 mV (10 samples), noise estimate 0.47 mV at ff in place of 0.52 mV; the output pole is 3.7 ns at ss, over the plan's 3 ns, and cmp_delay improved (2.34 ns at ss) |
 
 ## Control (sar_ctrl)
 
@@ -49,6 +51,9 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | At Vd = -1.08 V the code read 54 for 51 (3 LSB) at tt, while +1.08 V was exact | in the bit-8 trial the n side's msb floated in its dead time between VSSA and VREF while bit 8 already fell to VSSA; with half the array floating, the top plate fell to -0.7 V, smpt conducted and the side gained 6.7 mV of charge | each bit connects to VSSA 1.5 to 4 ns after it lets go of VREF (slow pull-down into a gate capacitor in the VSSA predriver), so a trial only moves the top plate towards VCM first; the code is now 51 |
 | The break-before-make logic of every bit made the DAC 1300 transistors, 28 ms a time point | each bit had its own vin interlock and drivers | one vin interlock and one vin gate driver a side (dac_ctl); a bit keeps its VREF/VSSA interlock |
 | The first converter run took 5.4 minutes for one conversion, most of it in the 80-cycle wait | the deck's 1 ns print step capped the time step where nothing moves | a coarser print step; edges still set breakpoints |
+| Every converter run spent most of its time in the control's 80-cycle start-up wait: power.sp simulated 7.3 us to measure 2 us, and one frame alone would have taken about 830 s | the wait was a fixed constant of the control | the wait is a parameter (80 in the product); the benches' build uses 16 cycles (1 us), still three times the slowest bias start-up (0.32 us at ss); adc_dc now simulates 7.3 us in place of 11.3 us, power 3.3 us in place of 7.3 us |
+| With the wait cut, adc_dc still took 437 s at tt and power more than 15 minutes, over the 600 s a run may take | the conversions, not the wait, are what the transient pays for; each of the six conversions costs about 70 s on the default Sparse solver, and the gate-level control about as much again | KLU in the converter decks: adc_dc 284 s at ss, power 398 s at tt for two whole frames (ngspice by hand with signoff's start-up file, 2026-12-25); the comparator's offset bisection at a 5 ns step in place of 0.2 ns gave the same vos_az and vos_raw to 0.1 uV on 27 of 27 samples (3 at each corner and CM, signoff sim cmp_offset --samples 3 on both, schematic, 2026-12-25) in 165 core-seconds in place of 960 |
+| The same pd_current run read its window from 5 to 8 us | the window had been placed after the 80-cycle wait, which power-down never uses | a window from 0.5 to 1 us, which gave the same current (0.89236 nA at tt, 0.51492 uA at ff) when both were measured at f9b17f8 |
 
 ## Measurement tests
 

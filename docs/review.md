@@ -32,3 +32,21 @@ The plan was reviewed before design work, and a second set of cases came in late
 |---|---|---|
 | during a trial a bit that leaves VREF for VSSA while another bit floats in its dead time pulls the top plate to -0.7 V; smpt conducts and the side gains charge, 3 LSB at Vd = -1.08 V | every bit connects to VSSA 1.5 to 4 ns after it lets go of VREF, so the top plate only overshoots towards VCM | adc_dc at every corner |
 | at ss, -40 C the auto-zero switches could not reset the storage nodes after the kick of cycle 14, so the comparator decided with about 13 mV of offset (7 LSB at the six codes) | lvt transmission gates 1/0.15 and 1/0.35, 26 kOhm at ss | adc_dc at every corner (0 LSB at ss, signoff sim adc_dc, schematic, 2026-12-25) |
+
+## Cases from the review of the whole converter
+
+The review read the netlists and the waveforms of one adc_dc sequence at tt, at ss (1.62 V, -40 C) and at ss, 125 C, with every code exact. Findings 13 to 15 of the design review of the architecture are cases 1 to 3 here.
+
+| # | failing case | status | fix | test or run |
+|---|---|---|---|---|
+| 3 | PD entered the VDDD control at the VDDA level: with VDDA 1.62 V and VDDD 1.98 V at ff, 125 C the first gate drew 298 nA from VDDD (finding 15) | fixed | PD is a VDDD-level pin into the control; a fourth ls_up in cmp_core makes its VDDA copy (pda) for the preamplifier and the bias | pd_current at every corner prints iddd_ua beside idda_ua; `make split` runs pd_current and adc_dc with VDDD 1.62 V against VDDA 1.98 V and the reverse at ff, 125 C (docs/crossings.md) |
+| 4 | the planted slip with the start-up injector's gate grounded left the bias at zero, the bench gave no figure, and signoff counted the run as a crash, not a catch (amended finding 4) | fixed | a bias that never settles reads as its whole 40 us window, and the final bias current is printed against a project row of 3 to 8 uA | tests/test_settle.tcl (a record stuck at zero and one still rising give their window, and the post prints 15 us and 3e-6 uA for a stuck record); the planted slip startup_injector_gate_grounded, now a [[fault]] that signoff counts as caught (40 us, 1.9e-5 uA at tt) |
+| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); CI's time per bench is in the README |
+| 6 | the 80-cycle start-up wait filled about 71% of every converter run (finding 17) | fixed | WAIT is a parameter of sar_ctrl, 80 in the product; the converter benches' build (scripts/build_logic.tcl) sets 16 cycles, 1 us, three times the slowest bias start-up (0.32 us at ss, bias_startup) | bias_startup's row bounds the start-up that the short wait covers; the control's own bench with the product's 80 cycles is not built yet |
+
+## Findings on the plan for the drawn core
+
+| # | failing case | status | fix | test or run |
+|---|---|---|---|---|
+| 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml |
+| 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the README |
