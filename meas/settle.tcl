@@ -103,3 +103,38 @@ proc meas::settle_worst {times values windows tol_frac min_flat lo hi} {
     }
     return $worst
 }
+
+# the last time in T0..T1 at which VALUES is more than BAND away from REF, interpolated to where
+# it enters the band; T0 when it never leaves the band, T1 when it is still outside at T1
+proc meas::last_outside {times values t0 t1 ref band} {
+    foreach {name x} [list t0 $t0 t1 $t1 ref $ref band $band] {
+        if {![string is double -strict $x]} {
+            error "last_outside: $name '$x' is not a number"
+        }
+    }
+    if {$band <= 0 || $t1 <= $t0} {
+        error "last_outside: needs band > 0 and t0 < t1"
+    }
+    set n [llength $times]
+    if {$n < 2 || $n != [llength $values]} {
+        error "last_outside: empty or unequal vectors ($n times, [llength $values] values)"
+    }
+    lassign [meas::window $times $values $t0 $t1] ts vs
+    set last -1
+    for {set j [expr {[llength $ts] - 1}]} {$j >= 0} {incr j -1} {
+        if {abs([lindex $vs $j] - $ref) > $band} {
+            set last $j
+            break
+        }
+    }
+    if {$last < 0} {
+        return $t0
+    }
+    if {$last == [llength $ts] - 1} {
+        return $t1
+    }
+    set ta [lindex $ts $last]; set va [lindex $vs $last]
+    set tb [lindex $ts $last+1]; set vb [lindex $vs $last+1]
+    set edge [expr {$va > $ref ? $ref + $band : $ref - $band}]
+    return [expr {$ta + ($edge - $va) * ($tb - $ta) / ($vb - $va)}]
+}

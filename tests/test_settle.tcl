@@ -89,3 +89,46 @@ test post_stuck_gives_no_figure {
 test post_no_raw_gives_no_figure {
     expect_error {post $cases/no_such_run}
 }
+
+# meas::last_outside on records built here: 0 to 20 ns in 10 ps steps
+proc ns_record {body} {
+    set ts {}; set vs {}
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 10e-12}]
+        lappend ts $t
+        lappend vs [apply [list t $body] $t]
+    }
+    return [list $ts $vs]
+}
+test last_outside_rise {
+    # 1 - exp(-t / 1 ns) is within 1 mV of 1 from ln(1000) ns
+    lassign [ns_record {expr {1 - exp(-$t / 1e-9)}}] t v
+    expect_near [meas::last_outside $t $v 0 20e-9 1.0 1e-3] 6.9078e-9 0.005e-9
+}
+test last_outside_fall_from_above {
+    lassign [ns_record {expr {1 + 0.5 * exp(-$t / 1e-9)}}] t v
+    expect_near [meas::last_outside $t $v 0 20e-9 1.0 1e-3] 6.2146e-9 0.005e-9
+}
+test last_outside_counts_only_the_window {
+    lassign [ns_record {expr {1 - exp(-$t / 1e-9)}}] t v
+    expect_near [meas::last_outside $t $v 8e-9 20e-9 1.0 1e-3] 8e-9 1e-15
+}
+test last_outside_still_outside_at_the_end {
+    lassign [ns_record {expr {1 - exp(-$t / 10e-9)}}] t v
+    expect_near [meas::last_outside $t $v 0 20e-9 1.0 1e-3] 20e-9 1e-15
+}
+test last_outside_later_excursion_in_both_orders {
+    # a large and a small excursion, in either order: the later one counts
+    lassign [ns_record {expr {$t > 3e-9 && $t < 4e-9 ? 1.1 : ($t > 12e-9 && $t < 12.5e-9 ? 1.002 : 1.0)}}] t v
+    expect_near [meas::last_outside $t $v 0 20e-9 1.0 1e-3] 12.5e-9 0.011e-9
+    lassign [ns_record {expr {$t > 3e-9 && $t < 4e-9 ? 1.002 : ($t > 12e-9 && $t < 12.5e-9 ? 1.1 : 1.0)}}] t v
+    expect_near [meas::last_outside $t $v 0 20e-9 1.0 1e-3] 12.5e-9 0.011e-9
+}
+test last_outside_bad_input_fails {
+    lassign [ns_record {expr {1.0}}] t v
+    expect_error {meas::last_outside $t [lrange $v 1 end] 0 20e-9 1.0 1e-3}
+    expect_error {meas::last_outside $t $v 0 20e-9 1.0 0}
+    expect_error {meas::last_outside $t $v 10e-9 5e-9 1.0 1e-3}
+    expect_error {meas::last_outside $t $v 0 30e-9 1.0 1e-3}
+    expect_error {meas::last_outside $t $v 0 20e-9 one 1e-3}
+}

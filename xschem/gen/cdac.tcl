@@ -19,9 +19,9 @@ dac_ctl {* dac sample control: non-overlapping vin transmission-gate drive and h
   {M3pb pfet_01v8 {en_hold fin n3 vddd} 0.84 0.15 1 1 "en_hold nor2"} \
   {M3na nfet_01v8 {en_hold smp vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
   {M3nb nfet_01v8 {en_hold fin vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
-  {M4p pfet_01v8 {g_inb en_in vddd vddd} 0.84 0.15 1 4 "predriver of the vin gates"} \
-  {M4n nfet_01v8 {g_inb en_in vssd vssd} 0.42 0.15 1 4 "predriver; g_inb drives every pmos of the vin gates, about 90 fF"} \
-  {M5p pfet_01v8 {g_in g_inb vddd vddd} 0.84 0.15 1 4 "driver of the vin nmos gates, about 60 fF"} \
+  {M4p pfet_01v8 {g_inb en_in vddd vddd} 0.84 0.15 1 8 "predriver of the vin gates"} \
+  {M4n nfet_01v8 {g_inb en_in vssd vssd} 0.42 0.15 1 8 "predriver; g_inb drives every lvt pmos of the vin gates (1.68/0.35), about 400 fF"} \
+  {M5p pfet_01v8 {g_in g_inb vddd vddd} 0.84 0.15 1 4 "driver of the vin nmos gates, about 110 fF"} \
   {M5n nfet_01v8 {g_in g_inb vssd vssd} 0.42 0.15 1 4 "driver of the vin nmos gates"} \
   {M6p pfet_01v8 {holdb en_hold vddd vddd} 0.84 0.15 1 4 "holdb: drives 22 nor3 inputs"} \
   {M6n nfet_01v8 {holdb en_hold vssd vssd} 0.42 0.15 1 4 "holdb"} \
@@ -38,10 +38,11 @@ dac_ctl {* dac sample control: non-overlapping vin transmission-gate drive and h
  ] \
 dac_sw {* dac bit switch: transmission gate to vin, pmos to vref, nmos to vssa, break-before-make drivers on vddd} \
  {holdb in d in g_in in g_inb in vin io vref io bot io vddd io vssd io vssa io db out} \
- {s=1} \
+ {s=1 b=1} \
  [list \
-  {s scales the switches and their last drivers with the bit capacitance; the logic stays minimum} \
+  {s scales the switches and their last drivers with the bit capacitance, b the middle buffers (about the square root of s)} \
   {break-before-make between vref and vssa: each is enabled only after the other's feedback, taken from its switch gate, reads off} \
+  {the vssa delay is one fixed minimum stage ahead of the buffers, so it is the same for every bit} \
   {db also leaves the cell: it is the complement code for the other side of the dac} \
  ] \
  [list \
@@ -59,23 +60,32 @@ dac_sw {* dac bit switch: transmission gate to vin, pmos to vref, nmos to vssa, 
   {M3na nfet_01v8 {en_gnd holdb vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
   {M3nb nfet_01v8 {en_gnd d vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
   {M3nc nfet_01v8 {en_gnd fref vssd vssd} 0.42 0.15 1 1 "en_gnd nor3"} \
-  {M4p pfet_01v8 {g_refb en_ref vddd vddd} 0.84 0.15 1 s "driver g_refb: mult s, sized with the switch it drives"} \
-  {M4n nfet_01v8 {g_refb en_ref vssd vssd} 0.42 0.15 1 s "driver g_refb"} \
-  {M5p pfet_01v8 {g_gndb en_gnd vddd vddd} 0.84 0.15 1 1 "predriver of g_gnd: fast pull-up, vssa lets go at once"} \
-  {M5n nfet_01v8 {g_gndb en_gnd vssd vssd} 0.42 8 1 1 "predriver of g_gnd: slow pull-down (l = 8) into cd, so vssa connects 1.5 to 4 ns after vref; a bit that goes to vssa while another floats in its dead time would pull the top plate far below ground"} \
-  {MCd nfet_01v8 {vssd g_gndb vssd vssd} 2 2 1 1 "cd: gate capacitor (about 35 fF) that sets the vssa delay with mn5"} \
-  {M6p pfet_01v8 {g_gnd g_gndb vddd vddd} 0.84 0.15 1 s "driver g_gnd: mult s"} \
-  {M6n nfet_01v8 {g_gnd g_gndb vssd vssd} 0.42 0.15 1 s "driver g_gnd"} \
-  {M7p pfet_01v8 {fref g_refb vddd vddd} 0.84 1 1 1 "feedback fref from the pmos gate; l = 1 adds dead time"} \
-  {M7n nfet_01v8 {fref g_refb vssd vssd} 0.42 1 1 1 "feedback fref, l = 1"} \
-  {M8p pfet_01v8 {fg1 g_gnd vddd vddd} 0.84 0.15 1 1 "feedback fgnd from the nmos gate: fast, so vref follows a released vssa at once"} \
-  {M8n nfet_01v8 {fg1 g_gnd vssd vssd} 0.42 0.15 1 1 "feedback fgnd"} \
-  {M9p pfet_01v8 {fgnd fg1 vddd vddd} 0.84 0.15 1 1 "feedback fgnd"} \
-  {M9n nfet_01v8 {fgnd fg1 vssd vssd} 0.42 0.15 1 1 "feedback fgnd"} \
-  {MSin nfet_01v8 {bot g_in vin vssa} 0.84 0.15 1 s "vin tg nmos: near 5 kohm with the pmos for s = 1 over 0 to 1.2 V; s = 32 on the msb keeps every bit near 0.2 ns"} \
-  {MSip pfet_01v8 {bot g_inb vin vddd} 1.68 0.15 1 s "vin tg pmos, twice the nmos width"} \
-  {MSr pfet_01v8 {bot g_refb vref vddd} 1.68 0.15 1 s "pmos to vref: vsg 1.2 V at the reference"} \
-  {MSg nfet_01v8 {bot g_gnd vssa vssa} 0.84 0.15 1 s "nmos to vssa"} \
+  {M4p pfet_01v8 {ref1 en_ref vddd vddd} 0.84 0.15 1 1 "vref buffer 1: minimum, so the nor3 sees the same load in every bit"} \
+  {M4n nfet_01v8 {ref1 en_ref vssd vssd} 0.42 0.15 1 1 "vref buffer 1"} \
+  {M5p pfet_01v8 {ref2 ref1 vddd vddd} 0.84 0.15 1 b "vref buffer 2: mult b"} \
+  {M5n nfet_01v8 {ref2 ref1 vssd vssd} 0.42 0.15 1 b "vref buffer 2"} \
+  {M6p pfet_01v8 {g_refb ref2 vddd vddd} 0.84 0.15 1 s "driver g_refb: mult s, fan-out about 5 into the vref pmos"} \
+  {M6n nfet_01v8 {g_refb ref2 vssd vssd} 0.42 0.15 1 s "driver g_refb"} \
+  {M7p pfet_01v8 {dly en_gnd vddd vddd} 0.84 0.15 1 1 "vssa delay: fast pull-up, so vssa lets go at once"} \
+  {M7n nfet_01v8 {dly en_gnd vssd vssd} 0.42 4 1 1 "vssa delay: slow pull-down (l = 4) into cd alone, the same in every bit; a bit that reached vssa while another still floated would pull the top plate below ground"} \
+  {MCd nfet_01v8 {vssd dly vssd vssd} 2 2 1 1 "cd: gate capacitor (about 35 fF), the only load of the delay besides m8"} \
+  {M8p pfet_01v8 {gnd1 dly vddd vddd} 0.84 0.15 1 1 "vssa buffer 1: minimum, restores the slow edge"} \
+  {M8n nfet_01v8 {gnd1 dly vssd vssd} 0.42 0.15 1 1 "vssa buffer 1"} \
+  {M9p pfet_01v8 {gnd2 gnd1 vddd vddd} 0.84 0.15 1 b "vssa buffer 2: mult b"} \
+  {M9n nfet_01v8 {gnd2 gnd1 vssd vssd} 0.42 0.15 1 b "vssa buffer 2"} \
+  {M10p pfet_01v8 {g_gnd gnd2 vddd vddd} 0.84 0.15 1 s "driver g_gnd: mult s"} \
+  {M10n nfet_01v8 {g_gnd gnd2 vssd vssd} 0.42 0.15 1 s "driver g_gnd"} \
+  {M11p pfet_01v8 {fref g_refb vddd vddd} 0.84 1 1 1 "feedback fref from the pmos gate; l = 1 adds dead time"} \
+  {M11n nfet_01v8 {fref g_refb vssd vssd} 0.42 1 1 1 "feedback fref, l = 1"} \
+  {M12p pfet_01v8 {fg1 g_gnd vddd vddd} 0.84 2 1 1 "feedback fgnd from the nmos gate; l = 2 and l = 1 keep the dead time over 0.5 ns at ff"} \
+  {M12n nfet_01v8 {fg1 g_gnd vssd vssd} 0.42 2 1 1 "feedback fgnd, l = 2"} \
+  {M13p pfet_01v8 {fgnd fg1 vddd vddd} 0.84 1 1 1 "feedback fgnd, l = 1"} \
+  {M13n nfet_01v8 {fgnd fg1 vssd vssd} 0.42 1 1 1 "feedback fgnd, l = 1"} \
+  {MSin nfet_01v8_lvt {bot g_in vin vssa} 0.84 0.15 1 s "vin tg nmos, lvt: at ss, -40 C and vddd 1.62 V an svt gate is near 1 Mohm at 0.85 to 0.95 V; lvt keeps the gate under 20 kohm (s = 1)"} \
+  {MSip pfet_01v8_lvt {bot g_inb vin vddd} 1.68 0.35 1 s "vin tg pmos, lvt at its minimum length 0.35"} \
+  {MSr pfet_01v8 {bot g_refb vref vddd} 6.3 0.15 2 s "pmos to vref: only 1.2 V of gate drive, 2.5 kohm (s = 1) at ss, -40 C; the bits that hold vref must follow the top plate while another bit falls"} \
+  {MSg nfet_01v8 {bot g_gnd gsrc vssa} 0.42 0.15 1 s "nmos to vssa: minimum, so little channel charge lands on the plate when it lets go"} \
+  {RSg res_high_po {gsrc vssa vssa} 0.35 25 1 s "26 kohm (s = 1) in series: the plate falls about ten times slower than the bits on vref recover, so the top plate does not undershoot"} \
  ] \
 dac_array {* binary-weighted cap_mim_m3_1 array, 512:...:1 plus a dummy unit, top plate common} \
  {top io b0 io b1 io b2 io b3 io b4 io b5 io b6 io b7 io b8 io b9 io bd io} \
