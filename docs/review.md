@@ -30,7 +30,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | failing case | fix | test or run |
 |---|---|---|
-| during a trial a bit that leaves VREF for VSSA while another bit floats in its dead time pulls the top plate to -0.7 V; smpt conducts and the side gains charge, 3 LSB at Vd = -1.08 V | every bit connects to VSSA 1.5 to 4 ns after it lets go of VREF, so the top plate only overshoots towards VCM | adc_dc at every corner |
+| during a trial a bit that leaves VREF for VSSA while another bit floats in its dead time pulls the top plate to -0.7 V; smpt conducts and the side gains charge, 3 LSB at Vd = -1.08 V | every bit connects to VSSA through one fixed delay stage, 3.5 to 5.9 ns after it lets go of VREF, so the top plate only overshoots towards VCM | adc_dc at every corner; dac_vssa_after_vref, a project row at every corner |
 | at ss, -40 C the auto-zero switches could not reset the storage nodes after the kick of cycle 14, so the comparator decided with about 13 mV of offset (7 LSB at the six codes) | lvt transmission gates 1/0.15 and 1/0.35, 26 kOhm at ss | adc_dc at every corner (0 LSB at ss, signoff sim adc_dc, schematic, 2026-12-25) |
 
 ## Cases from the review of the whole converter
@@ -39,6 +39,8 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
+| 1 | the MSB bottom plates track too slowly at ss: with vinp at 0.90 V after the p side's MSB sat at VSSA, 1.36 mV is left at the sample instant and the top plates start bit 9 about 0.46 LSB apart | fixed | lvt input gates, with their width scaled with the bit up to the MSB (s = 32, 16 units to one s) | dac_tracking, a project row at every corner (at most 0.59 mV): 0.024, 0.012 and 0.096 mV at tt, ss and ff, 0.027 mV at ss and 125 C, against 1.56 mV at ss before the fix (signoff sim dac_settle, schematic, 2026-12-25); adc_dc at ss, 0 LSB |
+| 2 | the MSB bottom plate floats 13 to 23 ns between VREF and VSSA, so the top plates settle only 4.7 ns before the latch clock at ss and 125 C, and topn undershoots to -0.355 V at ss, -40 C | fixed | the VSSA delay is one fixed minimum stage followed by buffers sized for the bit; the VREF pmos is 3.75 times wider and the VSSA nmos is a minimum device with a res_high_po in series, so no plate falls faster than the plates on VREF recover | dac_settle_margin (at least 10 ns): 19.6, 14.3 and 19.2 ns at tt, ss and ff, 12.2 ns at ss and 125 C (9.9 ns at ss before); dac_top_undershoot (at least -0.2 V): -0.183, -0.193 and -0.157 V, -0.172 V at ss and 125 C (-0.413 V at ss before); dac_break_before_make and dac_vssa_after_vref (each at least 0.5 ns) |
 | 3 | PD entered the VDDD control at the VDDA level: with VDDA 1.62 V and VDDD 1.98 V at ff, 125 C the first gate drew 298 nA from VDDD (finding 15) | fixed | PD is a VDDD-level pin into the control; a fourth ls_up in cmp_core makes its VDDA copy (pda) for the preamplifier and the bias | pd_current at every corner prints iddd_ua beside idda_ua; `make split` runs pd_current and adc_dc with VDDD 1.62 V against VDDA 1.98 V and the reverse at ff, 125 C (docs/crossings.md) |
 | 4 | the planted slip with the start-up injector's gate grounded left the bias at zero, the bench gave no figure, and signoff counted the run as a crash, not a catch (amended finding 4) | fixed | a bias that never settles reads as its whole 40 us window, and the final bias current is printed against a project row of 3 to 8 uA | tests/test_settle.tcl (a record stuck at zero and one still rising give their window, and the post prints 15 us and 3e-6 uA for a stuck record); the planted slip startup_injector_gate_grounded, now a [[fault]] that signoff counts as caught (40 us, 1.9e-5 uA at tt) |
 | 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); CI's time per bench is in the README |
