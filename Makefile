@@ -2,15 +2,18 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic review demo test check clean
+.PHONY: all cells logic layout layout-png review demo test check clean
 
-all: cells logic review
+all: cells logic layout review
 
 cells:
 	$(TCLSH) scripts/build_cells.tcl
 
 logic:
 	$(TCLSH) scripts/build_logic.tcl
+
+layout:
+	$(TCLSH) scripts/build_layout.tcl
 
 # the review table in the specification's form; doc/design_review.rst is a copy of this output
 review:

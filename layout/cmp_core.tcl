@@ -1,0 +1,542 @@
+set root [file normalize [file join [file dirname [info script]] ..]]
+set out [file join $root build layout]
+file mkdir $out
+cd $out
+foreach f [glob -nocomplain *.mag *.gds] { file delete $f }
+
+drc off
+snap internal
+load cmp_core -silent
+
+# drawing units are um; magic's internal grid is 5 nm
+proc grid {v} { expr {round($v * 200)} }
+proc um {v} { return "[grid $v]i" }
+proc rect {layer x0 y0 x1 y1} {
+    box [grid [expr {min($x0, $x1)}]]i [grid [expr {min($y0, $y1)}]]i \
+        [grid [expr {max($x0, $x1)}]]i [grid [expr {max($y0, $y1)}]]i
+    paint $layer
+}
+
+# via stacks, centred on x y
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.165}] [expr {$y - 0.165}] [expr {$x + 0.165}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect metal4 [expr {$x - 0.19}] [expr {$y - 0.19}] [expr {$x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+# kit device, generated at the origin; its contacts are read back from the cell it wrote
+proc device {name type body gate drains args} {
+    global dev
+    # a generated cell can't land on a copy of itself, so each starts at its own place
+    set ox [expr {200 * [array size dev]}]
+    box ${ox}i -4000i ${ox}i -4000i
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 1 topc 1 botc 0 viagb 100
+    select cell $name
+    set real [box values]
+    set def [instance list celldef $name]
+    writeall force $def
+    set fixed [cellname property $def FIXED_BBOX]
+    lassign $fixed fx0 fy0 fx1 fy1
+    set f [open $def.mag]
+    set layer ""
+    set sd {}
+    set pads {}
+    foreach line [split [read $f] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> x0 y0 x1 y1]} continue
+        set x0 [expr {($x0 - $fx0) / 200.0}]
+        set x1 [expr {($x1 - $fx0) / 200.0}]
+        set y0 [expr {($y0 - $fy0) / 200.0}]
+        set y1 [expr {($y1 - $fy0) / 200.0}]
+        switch -- $layer {
+            ndiffc - pdiffc { lappend sd [list [expr {($x0 + $x1) / 2}] [expr {$y0 - 0.06}] [expr {$y1 + 0.06}] $x0 $x1] }
+            polycont { lappend pads [list [expr {($x0 + $x1) / 2}] [expr {$y0 - 0.03}] [expr {$y1 + 0.03}] [expr {$x0 - 0.06}] [expr {$x1 + 0.06}]] }
+        }
+    }
+    close $f
+    set dev($name) [dict create body $body gate $gate drains $drains \
+        sd [lsort -real -index 0 $sd] pads [lsort -real -index 0 $pads] \
+        w [expr {($fx1 - $fx0) / 200.0}] h [expr {($fy1 - $fy0) / 200.0}] \
+        rx [expr {([lindex $real 0] - $ox) / 200.0}] ry [expr {([lindex $real 1] + 4000) / 200.0}]]
+}
+
+proc nmos {name gate drains w l {nf 1}} {
+    device $name nfet_01v8 vssa $gate $drains w $w l $l nf $nf m 1
+}
+proc nlvt {name gate drains w l {nf 1}} {
+    device $name nfet_01v8_lvt vssa $gate $drains w $w l $l nf $nf m 1
+}
+proc pmos {name gate drains w l {nf 1} {well vdda}} {
+    device $name pfet_01v8 $well $gate $drains w $w l $l nf $nf m 1
+}
+proc plvt {name gate drains w l {nf 1}} {
+    device $name pfet_01v8_lvt vdda $gate $drains w $w l $l nf $nf m 1
+}
+
+# preamplifier loads: diodes 1, 2 (8 fingers each) and cross-coupled sinks 3, 4 (6 each),
+# two fingers a cell, mirrored about the centre with the halves exchanged
+set loads {1 3 2 4 1 2 3 4 1 2 3 1 4 2}
+set row(n1) {}
+nlvt ndl vssa {vssa vssa} 0.42 0.5
+lappend row(n1) ndl
+set i 0
+foreach k $loads {
+    incr i
+    switch $k {
+        1 { nlvt nl$i on {vssa on vssa} 0.42 0.5 2 }
+        2 { nlvt nl$i op {vssa op vssa} 0.42 0.5 2 }
+        3 { nlvt nl$i op {vssa on vssa} 0.42 0.5 2 }
+        4 { nlvt nl$i on {vssa op vssa} 0.42 0.5 2 }
+    }
+    lappend row(n1) nl$i
+}
+nlvt ndr vssa {vssa vssa} 0.42 0.5
+nmos npd pda {pdb vssa} 0.42 0.15
+lappend row(n1) ndr 3.0 npd
+
+# input pair in common centroid, dummies at both ends
+plvt pdl vdda {vdda vdda} 10 1.5
+plvt pa1 inp {on tail on} 10 1.5 2
+plvt pb1 inn {op tail op} 10 1.5 2
+plvt pb2 inn {op tail op} 10 1.5 2
+plvt pa2 inp {on tail on} 10 1.5 2
+plvt pdr vdda {vdda vdda} 10 1.5
+pmos pt1 ib_pre {tail vdda tail} 4 1 2
+pmos pbias ib_pre {ib_pre vdda} 4 1
+pmos pt2 ib_pre {tail vdda tail} 4 1 2
+pmos poff pdb {ib_pre vdda} 0.42 0.15
+pmos ppd pda {pdb vdda} 0.42 0.15
+set row(p1) {pdl pa1 pb1 pb2 pa2 pdr 1.0 pt1 pbias pt2 1.0 poff ppd}
+
+# auto-zero switches, strongarm and sr latch: nmos
+nlvt nzp aza {lp vlcm} 1 0.15
+nlvt nzn aza {vlcm ln} 1 0.15
+nmos nxp yp {ym dm} 1 0.3
+nmos ninp lp {dm tl dm tl dm} 4 0.5 4
+nmos ntail clka {tl vssa} 3 0.15
+nmos ninn ln {dp tl dp tl dp} 4 0.5 4
+nmos nxn ym {dp yp} 1 0.3
+nmos nbm ym {sm vssa} 0.42 0.15
+nmos nbp yp {vssa sp} 0.42 0.15
+nmos nsq1 sp {q vssa} 0.42 0.15
+nmos nsq2 qb {vssa q} 0.42 0.15
+nmos nsb1 sm {qb vssa} 0.42 0.15
+nmos nsb2 q {vssa qb} 0.42 0.15
+set row(n2) {nzp nzn 2.0 nxp ninp ntail ninn nxn 1.0 nbm nbp 1.0 nsq1 nsq2 nsb1 nsb2}
+
+# the same, pmos; the level shifters' vddd devices sit in their own well at the right
+plvt pzp azab {lp vlcm} 1 0.35
+plvt pzn azab {vlcm ln} 1 0.35
+pmos ppm clka {dm vdda} 0.5 0.15
+pmos pcm clka {ym vdda} 0.5 0.15
+pmos pxm yp {ym vdda} 1 0.3
+pmos pxp ym {vdda yp} 1 0.3
+pmos pcp clka {vdda yp} 0.5 0.15
+pmos ppp clka {vdda dp} 0.5 0.15
+pmos pbm ym {sm vdda} 0.42 0.15
+pmos pbp yp {vdda sp} 0.42 0.15
+pmos psq1 sp {sq vdda} 0.84 0.15
+pmos psq2 qb {q sq} 0.84 0.15
+pmos psb1 sm {vdda sb} 0.84 0.15
+pmos psb2 q {sb qb} 0.84 0.15
+set row(p2) {pzp pzn 2.0 ppm pcm pxm pxp pcp ppp 1.0 pbm pbp 1.0 psq1 psq2 psb1 psb2 2.0}
+foreach s {pd az ck} {
+    pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.42 0.15
+    pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.42 0.15
+    lappend row(p2) ${s}_p2 ${s}_p3
+}
+pmos pd_p4 pd_xb {pda vdda} 0.84 0.15
+pmos pd_p5 pd_x {vdda pdab} 0.84 0.15
+pmos az_p4 az_xb {aza vdda} 0.84 0.15
+pmos az_p5 az_x {vdda azab} 0.84 0.15
+pmos ck_p4 ck_xb {clka vdda} 0.84 0.15
+pmos ck_p5 ck_x {vdda clkab} 0.84 0.15
+lappend row(p2) pd_p4 pd_p5 az_p4 az_p5 ck_p4 ck_p5 2.5
+pmos pd_p1 pd {pd_inb vddd} 0.42 0.15 1 vddd
+pmos az_p1 az {az_inb vddd} 0.42 0.15 1 vddd
+pmos ck_p1 clkc {ck_inb vddd} 0.42 0.15 1 vddd
+pmos dn_p2 dn_x {dn_xb vddd} 0.42 0.15 1 vddd
+pmos dn_p3 dn_xb {vddd dn_x} 0.42 0.15 1 vddd
+pmos dn_p4 dn_xb {cmp vddd} 0.84 0.15 1 vddd
+pmos dn_p5 dn_x {vddd dn_xd} 0.84 0.15 1 vddd
+lappend row(p2) pd_p1 az_p1 ck_p1 dn_p2 dn_p3 dn_p4 dn_p5
+
+# level shifters: nmos, all on the one substrate (vssa); vssd reaches sources only
+set row(n3) {}
+foreach {s in} {pd pd az az ck clkc} {
+    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.42 0.15
+    nmos ${s}_n2 $in [list ${s}_xb vssa] 1 0.15
+    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 1 0.15
+    lappend row(n3) ${s}_n1 ${s}_n2 ${s}_n3
+}
+nmos pd_n4 pd_xb {pda vssa} 0.42 0.15
+nmos pd_n5 pd_x {vssa pdab} 0.42 0.15
+nmos az_n4 az_xb {aza vssa} 0.42 0.15
+nmos az_n5 az_x {vssa azab} 0.42 0.15
+nmos ck_n4 ck_xb {clka vssa} 0.42 0.15
+nmos ck_n5 ck_x {vssa clkab} 0.42 0.15
+nmos dn_n2 q {dn_xb vssd} 1 0.15
+nmos dn_n3 qb {vssd dn_x} 1 0.15
+nmos dn_n4 dn_xb {cmp vssd} 0.42 0.15
+nmos dn_n5 dn_x {vssd dn_xd} 0.42 0.15
+lappend row(n3) pd_n4 pd_n5 az_n4 az_n5 ck_n4 ck_n5 1.0 dn_n2 dn_n3 dn_n4 dn_n5
+
+# x of each cell in its row, then the row shifted so that its axis of symmetry is at x = 0
+proc place_row {r axis} {
+    global row dev xat rowlist
+    set x 0.0
+    foreach item $row($r) {
+        if {[string is double -strict $item]} {
+            set x [expr {$x + $item}]
+            continue
+        }
+        set xat($item) $x
+        set x [expr {$x + [dict get $dev($item) w]}]
+    }
+    lassign $axis name side
+    set a [expr {$xat($name) + ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
+    foreach item $row($r) {
+        if {[info exists xat($item)]} { set xat($item) [expr {$xat($item) - $a}] }
+    }
+}
+place_row n1 {nl7 right}
+place_row p1 {pb1 right}
+place_row n2 {ntail centre}
+place_row p2 {pxm right}
+place_row n3 {az_n2 centre}
+
+# rows from the bottom; channels c lie below row c, and one more above the last
+set rows {n1 p1 cap n2 p2 n3}
+set capshift -14.9
+
+# terminals: channel, net, x, where it comes from (below or above), and its row and height in the row
+set terms {}
+proc term {channel net x from r y kind} {
+    global terms
+    lappend terms [list $channel $net $x $from $r $y $kind]
+}
+set ri 0
+foreach r $rows {
+    if {$r ne "cap"} {
+        foreach name $row($r) {
+            if {![info exists dev($name)]} continue
+            set d $dev($name)
+            set pads [dict get $d pads]
+            set pad [lindex $pads [expr {[llength $pads] / 2}]]
+            term [expr {$ri + 1}] [dict get $d gate] [expr {$xat($name) + [lindex $pad 0]}] below $r [expr {[lindex $pad 1] + 0.16}] m1
+            foreach strip [dict get $d sd] net [dict get $d drains] {
+                if {$net eq [dict get $d body]} continue
+                term $ri $net [expr {$xat($name) + [lindex $strip 0]}] above $r [expr {([lindex $strip 1] + [lindex $strip 2]) / 2}] m1
+            }
+        }
+    }
+    incr ri
+}
+
+# coupling capacitors: bottom plates down to the preamplifier, top plates up to the latch
+set capleads {ccn {-2.8 on ln} ccp {2.8 op lp}}
+foreach {name lead} $capleads {
+    lassign $lead x bottom top
+    term 2 $bottom $x above cap 3.2 m2
+    term 3 $top $x below cap 14.2 m2
+}
+
+# extent of the drawn rows
+set xmin [expr {$capshift - 0.2}]
+set xmax [expr {$capshift + 31.5}]
+foreach r $rows {
+    if {$r eq "cap"} continue
+    foreach name $row($r) {
+        if {![info exists dev($name)]} continue
+        set xmin [expr {min($xmin, $xat($name))}]
+        set xmax [expr {max($xmax, $xat($name) + [dict get $dev($name) w])}]
+    }
+}
+
+# a net in more than one channel, or a supply with rails, gets a vertical met2 spine
+# beside the rows, on the side where most of its terminals are
+set channels {}
+foreach t $terms {
+    lassign $t c net x
+    dict lappend channels $net $c
+    dict lappend netx $net $x
+}
+set spines {vssa left vdda left}
+dict for {net cs} $channels {
+    if {[dict exists $spines $net]} continue
+    if {[llength [lsort -unique $cs]] > 1} {
+        set xs [dict get $netx $net]
+        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        dict set spines $net [expr {$mean < 0 ? "left" : "right"}]
+    }
+}
+set nleft 0
+set nright 0
+dict for {net side} $spines {
+    if {$side eq "left"} {
+        dict set spinex $net [expr {$xmin - 1.5 - 0.7 * $nleft}]
+        incr nleft
+    } else {
+        dict set spinex $net [expr {$xmax + 1.5 + 0.7 * $nright}]
+        incr nright
+    }
+}
+
+# tracks: nets reached only from below lie lowest, then those reached from both sides,
+# then those reached only from above; in each group the left-edge order shares tracks
+set nchan [expr {[llength $rows] + 1}]
+for {set c 0} {$c < $nchan} {incr c} {
+    set span [dict create]
+    set from [dict create]
+    foreach t $terms {
+        lassign $t tc net x dir
+        if {$tc != $c} continue
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+        } else {
+            dict set span $net [list $x $x]
+        }
+        dict lappend from $net $dir
+    }
+    set used 0
+    foreach group {below both above} {
+        set items {}
+        dict for {net s} $span {
+            set dirs [lsort -unique [dict get $from $net]]
+            set g [expr {[llength $dirs] > 1 ? "both" : [lindex $dirs 0]}]
+            if {$g ne $group} continue
+            lassign $s a b
+            if {[dict exists $spinex $net]} {
+                set sx [dict get $spinex $net]
+                set a [expr {min($a, $sx)}]
+                set b [expr {max($b, $sx)}]
+            }
+            lappend items [list $net [expr {$a - 0.5}] [expr {$b + 0.5}]]
+        }
+        set ends {}
+        foreach item [lsort -real -index 1 $items] {
+            lassign $item net a b
+            set k 0
+            while {$k < [llength $ends] && [lindex $ends $k] > $a} { incr k }
+            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
+            dict set track $c $net [expr {$used + $k}]
+            dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
+        }
+        incr used [llength $ends]
+    }
+    set ntracks($c) $used
+}
+
+# a stub from below must not pass a stub from above that ends lower, at the same x
+foreach t1 $terms {
+    lassign $t1 c1 n1 x1 d1
+    if {$d1 ne "below"} continue
+    foreach t2 $terms {
+        lassign $t2 c2 n2 x2 d2
+        if {$d2 ne "above" || $c2 != $c1 || $n2 eq $n1 || abs($x1 - $x2) > 0.5} continue
+        if {[dict get $track $c1 $n2] <= [dict get $track $c1 $n1]} {
+            puts stderr "cmp_core: stubs of $n1 and $n2 cross in channel $c1 at x [format %.2f $x1]"
+        }
+    }
+}
+
+# rows and channels from the bottom up
+set pitch 0.7
+set y 0.0
+for {set c 0} {$c < $nchan} {incr c} {
+    set chan($c) $y
+    set height [expr {$ntracks($c) ? 2.0 + $pitch * ($ntracks($c) - 1) : 2.4}]
+    set y [expr {$y + $height}]
+    if {$c == [llength $rows]} break
+    set r [lindex $rows $c]
+    set rowy($r) $y
+    if {$r eq "cap"} {
+        set rowh($r) 17.4
+    } else {
+        set rowh($r) 0.0
+        foreach name $row($r) {
+            if {[info exists dev($name)]} { set rowh($r) [expr {max($rowh($r), [dict get $dev($name) h])}] }
+        }
+    }
+    set y [expr {$y + $rowh($r)}]
+}
+proc tracky {c net} {
+    global chan track pitch
+    expr {$chan($c) + 1.0 + $pitch * [dict get $track $c $net]}
+}
+
+# devices
+foreach r $rows {
+    if {$r eq "cap"} continue
+    foreach name $row($r) {
+        if {![info exists dev($name)]} continue
+        set d $dev($name)
+        select cell $name
+        move to [um [expr {$xat($name) + [dict get $d rx]}]] [um [expr {$rowy($r) + [dict get $d ry]}]]
+    }
+}
+select clear
+
+# body rails on the bottom guard rings, run out to the supply's spine; sources on the body drop to them
+foreach r $rows {
+    if {$r eq "cap"} continue
+    set y0 $rowy($r)
+    set groups {}
+    foreach name $row($r) {
+        if {![info exists dev($name)]} continue
+        set d $dev($name)
+        set body [dict get $d body]
+        set x0 $xat($name)
+        set x1 [expr {$x0 + [dict get $d w]}]
+        if {[llength $groups] && [lindex $groups end 0] eq $body} {
+            lset groups end 2 $x1
+        } else {
+            lappend groups [list $body $x0 $x1]
+        }
+        foreach strip [dict get $d sd] net [dict get $d drains] {
+            if {$net ne $body} continue
+            lassign $strip sx sy0 sy1 cx0 cx1
+            rect metal1 [expr {$x0 + $cx0 - 0.03}] [expr {$y0 + 0.1}] [expr {$x0 + $cx1 + 0.03}] [expr {$y0 + $sy0 + 0.01}]
+        }
+        set pads [dict get $d pads]
+        if {[llength $pads] > 1} {
+            rect metal1 [expr {$x0 + [lindex $pads 0 3]}] [expr {$y0 + [lindex $pads 0 1]}] \
+                [expr {$x0 + [lindex $pads end 4]}] [expr {$y0 + [lindex $pads 0 2]}]
+        }
+    }
+    foreach g $groups {
+        lassign $g body x0 x1
+        if {[dict exists $spinex $body]} {
+            set sx [dict get $spinex $body]
+            set x0 [expr {min($x0, $sx - 0.16)}]
+            set x1 [expr {max($x1, $sx + 0.16)}]
+            rect metal1 [expr {$sx - 0.16}] [expr {$y0 - 0.16}] [expr {$sx + 0.16}] [expr {$y0 + 0.16}]
+            via1 $sx $y0
+            dict lappend spiney $body $y0
+        } else {
+            dict set railat $body [list [expr {($x0 + $x1) / 2}] $y0]
+        }
+        rect metal1 $x0 [expr {$y0 - 0.115}] $x1 [expr {$y0 + 0.115}]
+    }
+}
+
+# stubs from each terminal to its net's track
+foreach t $terms {
+    lassign $t c net x dir r yrel kind
+    set ty [tracky $c $net]
+    set y [expr {$rowy($r) + $yrel}]
+    if {$kind eq "m1"} { via1 $x $y }
+    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    via2 $x $ty
+}
+
+# tracks, and spines joining a net's tracks
+dict for {c nets} $trackspan {
+    dict for {net s} $nets {
+        lassign $s a b
+        set ty [tracky $c $net]
+        if {[dict exists $spinex $net]} {
+            set sx [dict get $spinex $net]
+            set a [expr {min($a, $sx)}]
+            set b [expr {max($b, $sx)}]
+            via2 $sx $ty
+            dict lappend spiney $net $ty
+        }
+        rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.15}] [expr {$b + 0.165}] [expr {$ty + 0.15}]
+    }
+}
+
+# coupling capacitors side by side in a ring of dummies; every dummy has its plates shorted
+# and the ring is tied to vssa, so the two working caps see the same edges
+set cx $capshift
+set cy $rowy(cap)
+proc cap {name w l x y} {
+    global cx cy
+    box [um [expr {$cx + $x - 0.2}]] [um [expr {$cy + $y - 0.2}]] [um [expr {$cx + $x - 0.2}]] [um [expr {$cy + $y - 0.2}]]
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+}
+proc capm4 {x0 y0 x1 y1} {
+    global cx cy
+    rect metal4 [expr {$cx + $x0}] [expr {$cy + $y0}] [expr {$cx + $x1}] [expr {$cy + $y1}]
+}
+cap ccn 9 9 4.6 4.2
+cap ccp 9 9 16.2 4.2
+set i 0
+foreach {w l x y} {2 2 0 0.2  9 2 4.6 0.2  9 2 16.2 0.2  2 2 27.8 0.2
+                   2 9 0 4.2  2 9 27.8 4.2
+                   2 2 0 15.2  9 2 4.6 15.2  9 2 16.2 15.2  2 2 27.8 15.2} {
+    cap cdummy[incr i] $w $l $x $y
+}
+capm4 0.5 0.7 31.3 1.7
+capm4 0.5 15.7 31.3 16.7
+capm4 0.5 0.7 1.5 16.7
+capm4 28.3 0.7 29.3 16.7
+capm4 1.5 8.2 3.5 9.2
+capm4 29.3 8.2 31.3 9.2
+set sx [dict get $spinex vssa]
+rect metal3 $sx [expr {$cy + 0.7}] [expr {$cx + 0.2}] [expr {$cy + 1.7}]
+via2 $sx [expr {$cy + 1.2}]
+dict lappend spiney vssa [expr {$cy + 1.2}]
+
+# leads: the bottom plate by a met3 tab, the top plate by met4 to a via stack beside the cap
+foreach {name lead} $capleads {
+    set x [expr {[lindex $lead 0] - $cx}]
+    rect metal3 [expr {$cx + $x - 0.25}] [expr {$cy + 3.0}] [expr {$cx + $x + 0.25}] [expr {$cy + 4.2}]
+    via2 [expr {$cx + $x}] [expr {$cy + 3.2}]
+    capm4 [expr {$x - 0.2}] 12.7 [expr {$x + 0.2}] 14.39
+    via3 [expr {$cx + $x}] [expr {$cy + 14.2}]
+    via2 [expr {$cx + $x}] [expr {$cy + 14.2}]
+}
+
+dict for {net ys} $spiney {
+    set sx [dict get $spinex $net]
+    rect metal2 [expr {$sx - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$sx + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# ports and the probed inner nets, labelled on metal in this cell
+proc pin {net} {
+    global spinex spiney trackspan railat
+    if {[dict exists $spinex $net]} {
+        set x [dict get $spinex $net]
+        set ys [dict get $spiney $net]
+        set y [expr {([tcl::mathfunc::min {*}$ys] + [tcl::mathfunc::max {*}$ys]) / 2}]
+        set layer metal2
+    } elseif {[dict exists $railat $net]} {
+        lassign [dict get $railat $net] x y
+        set layer metal1
+    } else {
+        dict for {c nets} $trackspan {
+            if {[dict exists $nets $net]} {
+                lassign [dict get $nets $net] a b
+                set x [expr {($a + $b) / 2}]
+                set y [tracky $c $net]
+                set layer metal3
+                break
+            }
+        }
+    }
+    box [um $x] [um $y] [um $x] [um $y]
+    label $net c $layer
+    port make
+}
+foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az clkc pd pda cmp op on lp ln} {
+    pin $net
+}
+
+select top cell
+puts "cmp_core: [format %.2f [expr {$xmax - $xmin}]] x [format %.2f $y] um inside the spines"
+writeall force
+gds write cmp_core.gds
+quit -noprompt
