@@ -40,7 +40,7 @@ proc device {name type body gate drains args} {
     # a generated cell can't land on a copy of itself, so each starts at its own place
     set ox [expr {200 * [array size dev]}]
     box ${ox}i -4000i ${ox}i -4000i
-    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 1 topc 1 botc 0 viagb 100
+    magic::gencell sky130::sky130_fd_pr__$type $name {*}$args guard 1 topc 1 botc 0 viagb 60
     select cell $name
     set real [box values]
     set def [instance list celldef $name]
@@ -132,7 +132,7 @@ nmos nsq1 sp {q vssa} 0.42 0.15
 nmos nsq2 qb {vssa q} 0.42 0.15
 nmos nsb1 sm {qb vssa} 0.42 0.15
 nmos nsb2 q {vssa qb} 0.42 0.15
-set row(n2) {nzp nzn 2.0 nxp ninp ntail ninn nxn 1.0 nbm nbp 1.0 nsq1 nsq2 nsb1 nsb2}
+set row(n2) {nzp nzn 2.6 nxp ninp ntail ninn nxn 1.0 nbm nbp 1.0 nsq1 nsq2 nsb1 nsb2}
 
 # the same, pmos; the level shifters' vddd devices sit in their own well at the right
 plvt pzp azab {lp vlcm} 1 0.35
@@ -195,13 +195,21 @@ lappend row(n3) pd_n4 pd_n5 az_n4 az_n5 ck_n4 ck_n5 1.0 dn_n2 dn_n3 dn_n4 dn_n5
 proc place_row {r axis} {
     global row dev xat rowlist
     set x 0.0
+    set last ""
     foreach item $row($r) {
         if {[string is double -strict $item]} {
             set x [expr {$x + $item}]
+            set last ""
             continue
+        }
+        # abutted cells share their guard ring, whose contacts line up only between cells of one height
+        if {$last ne "" && (abs([dict get $dev($last) h] - [dict get $dev($item) h]) > 0.001
+                || [dict get $dev($last) body] ne [dict get $dev($item) body])} {
+            set x [expr {$x + 0.5}]
         }
         set xat($item) $x
         set x [expr {$x + [dict get $dev($item) w]}]
+        set last $item
     }
     lassign $axis name side
     set a [expr {$xat($name) + ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
@@ -217,7 +225,7 @@ place_row n3 {az_n2 centre}
 
 # rows from the bottom; channels c lie below row c, and one more above the last
 set rows {n1 p1 cap n2 p2 n3}
-set capshift -14.9
+set capshift -16.1
 
 # terminals: channel, net, x, where it comes from (below or above), and its row and height in the row
 set terms {}
@@ -244,16 +252,16 @@ foreach r $rows {
 }
 
 # coupling capacitors: bottom plates down to the preamplifier, top plates up to the latch
-set capleads {ccn {-2.8 on ln} ccp {2.8 op lp}}
+set capleads {ccn {-3.2 on ln} ccp {3.2 op lp}}
 foreach {name lead} $capleads {
     lassign $lead x bottom top
-    term 2 $bottom $x above cap 3.2 m2
-    term 3 $top $x below cap 14.2 m2
+    term 2 $bottom $x above cap 5.55 m2
+    term 3 $top $x below cap 16.8 m2
 }
 
 # extent of the drawn rows
 set xmin [expr {$capshift - 0.2}]
-set xmax [expr {$capshift + 31.5}]
+set xmax [expr {$capshift + 33.9}]
 foreach r $rows {
     if {$r eq "cap"} continue
     foreach name $row($r) {
@@ -292,6 +300,21 @@ dict for {net side} $spines {
     }
 }
 
+# true where a stub of net a from below meets, at the same x, a stub of net b from above:
+# b's track must then be higher than a's
+proc crosses {c a b} {
+    global terms
+    foreach t1 $terms {
+        lassign $t1 c1 n1 x1 d1
+        if {$c1 != $c || $n1 ne $a || $d1 ne "below"} continue
+        foreach t2 $terms {
+            lassign $t2 c2 n2 x2 d2
+            if {$c2 == $c && $n2 eq $b && $d2 eq "above" && abs($x1 - $x2) < 0.5} { return 1 }
+        }
+    }
+    return 0
+}
+
 # tracks: nets reached only from below lie lowest, then those reached from both sides,
 # then those reached only from above; in each group the left-edge order shares tracks
 set nchan [expr {[llength $rows] + 1}]
@@ -323,6 +346,33 @@ for {set c 0} {$c < $nchan} {incr c} {
                 set b [expr {max($b, $sx)}]
             }
             lappend items [list $net [expr {$a - 0.5}] [expr {$b + 0.5}]]
+        }
+        if {$group eq "both"} {
+            # one track each, ordered so that no stub from below passes a stub from above that ends lower
+            set order {}
+            set left [lsort -index 0 $items]
+            while {[llength $left]} {
+                set picked -1
+                for {set i 0} {$i < [llength $left]} {incr i} {
+                    set a [lindex $left $i 0]
+                    set free 1
+                    foreach item $left {
+                        set b [lindex $item 0]
+                        if {$b ne $a && [crosses $c $b $a]} { set free 0; break }
+                    }
+                    if {$free} { set picked $i; break }
+                }
+                if {$picked < 0} { error "cmp_core: no track order in channel $c for [lsort -index 0 $left]" }
+                lappend order [lindex $left $picked]
+                set left [lreplace $left $picked $picked]
+            }
+            foreach item $order {
+                lassign $item net a b
+                dict set track $c $net $used
+                dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
+                incr used
+            }
+            continue
         }
         set ends {}
         foreach item [lsort -real -index 1 $items] {
@@ -362,7 +412,7 @@ for {set c 0} {$c < $nchan} {incr c} {
     set r [lindex $rows $c]
     set rowy($r) $y
     if {$r eq "cap"} {
-        set rowh($r) 17.4
+        set rowh($r) 21.2
     } else {
         set rowh($r) 0.0
         foreach name $row($r) {
@@ -401,8 +451,9 @@ foreach r $rows {
         set x1 [expr {$x0 + [dict get $d w]}]
         if {[llength $groups] && [lindex $groups end 0] eq $body} {
             lset groups end 2 $x1
+            lset groups end 3 [expr {max([lindex $groups end 3], [dict get $d h])}]
         } else {
-            lappend groups [list $body $x0 $x1]
+            lappend groups [list $body $x0 $x1 [dict get $d h]]
         }
         foreach strip [dict get $d sd] net [dict get $d drains] {
             if {$net ne $body} continue
@@ -416,7 +467,9 @@ foreach r $rows {
         }
     }
     foreach g $groups {
-        lassign $g body x0 x1
+        lassign $g body x0 x1 h
+        # one well over the group, so that gaps between its cells hold no well spacing
+        if {$r in {p1 p2}} { rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + $h + 0.4}] }
         if {[dict exists $spinex $body]} {
             set sx [dict get $spinex $body]
             set x0 [expr {min($x0, $sx - 0.16)}]
@@ -431,7 +484,7 @@ foreach r $rows {
     }
 }
 
-# stubs from each terminal to its net's track
+# stubs from each terminal to its net's track; vias of one net closer than their own spacing merge into one
 foreach t $terms {
     lassign $t c net x dir r yrel kind
     set ty [tracky $c $net]
@@ -439,6 +492,18 @@ foreach t $terms {
     if {$kind eq "m1"} { via1 $x $y }
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
     via2 $x $ty
+    dict lappend landing [list $c $net] $x
+}
+dict for {key xs} $landing {
+    set ty [tracky {*}$key]
+    set xs [lsort -real $xs]
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a < 0.8} {
+            rect metal2 [expr {$a - 0.14}] [expr {$ty - 0.185}] [expr {$b + 0.14}] [expr {$ty + 0.185}]
+            rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.165}] [expr {$b + 0.165}] [expr {$ty + 0.165}]
+            rect via2 [expr {$a - 0.14}] [expr {$ty - 0.14}] [expr {$b + 0.14}] [expr {$ty + 0.14}]
+        }
+    }
 }
 
 # tracks, and spines joining a net's tracks
@@ -470,33 +535,35 @@ proc capm4 {x0 y0 x1 y1} {
     global cx cy
     rect metal4 [expr {$cx + $x0}] [expr {$cy + $y0}] [expr {$cx + $x1}] [expr {$cy + $y1}]
 }
-cap ccn 9 9 4.6 4.2
-cap ccp 9 9 16.2 4.2
+cap ccn 9 9 5.4 6.1
+cap ccp 9 9 17.8 6.1
 set i 0
-foreach {w l x y} {2 2 0 0.2  9 2 4.6 0.2  9 2 16.2 0.2  2 2 27.8 0.2
-                   2 9 0 4.2  2 9 27.8 4.2
-                   2 2 0 15.2  9 2 4.6 15.2  9 2 16.2 15.2  2 2 27.8 15.2} {
+foreach {w l x y} {2 2 0 0.7  9 2 5.4 0.7  9 2 17.8 0.7  2 2 30.2 0.7
+                   2 9 0 6.1  2 9 30.2 6.1
+                   2 2 0 18.5  9 2 5.4 18.5  9 2 17.8 18.5  2 2 30.2 18.5} {
     cap cdummy[incr i] $w $l $x $y
 }
-capm4 0.5 0.7 31.3 1.7
-capm4 0.5 15.7 31.3 16.7
-capm4 0.5 0.7 1.5 16.7
-capm4 28.3 0.7 29.3 16.7
-capm4 1.5 8.2 3.5 9.2
-capm4 29.3 8.2 31.3 9.2
+capm4 0.5 1.2 33.7 2.2
+capm4 0.5 19.0 33.7 20.0
+capm4 0.5 1.2 1.5 20.0
+capm4 30.7 1.2 31.7 20.0
+capm4 1.5 10.1 3.5 11.1
+capm4 31.7 10.1 33.7 11.1
 set sx [dict get $spinex vssa]
-rect metal3 $sx [expr {$cy + 0.7}] [expr {$cx + 0.2}] [expr {$cy + 1.7}]
-via2 $sx [expr {$cy + 1.2}]
-dict lappend spiney vssa [expr {$cy + 1.2}]
+rect metal3 $sx [expr {$cy + 1.2}] [expr {$cx + 0.2}] [expr {$cy + 2.2}]
+via2 $sx [expr {$cy + 1.7}]
+dict lappend spiney vssa [expr {$cy + 1.7}]
 
-# leads: the bottom plate by a met3 tab, the top plate by met4 to a via stack beside the cap
+# leads: the bottom plate by a met3 tab, the top plate by met4 to a via stack midway to the dummies,
+# which keeps the kit's 1.2 um between a bottom plate and other met3
 foreach {name lead} $capleads {
     set x [expr {[lindex $lead 0] - $cx}]
-    rect metal3 [expr {$cx + $x - 0.25}] [expr {$cy + 3.0}] [expr {$cx + $x + 0.25}] [expr {$cy + 4.2}]
-    via2 [expr {$cx + $x}] [expr {$cy + 3.2}]
-    capm4 [expr {$x - 0.2}] 12.7 [expr {$x + 0.2}] 14.39
-    via3 [expr {$cx + $x}] [expr {$cy + 14.2}]
-    via2 [expr {$cx + $x}] [expr {$cy + 14.2}]
+    rect metal3 [expr {$cx + $x - 0.25}] [expr {$cy + 5.3}] [expr {$cx + $x + 0.25}] [expr {$cy + 6.1}]
+    via2 [expr {$cx + $x}] [expr {$cy + 5.55}]
+    capm4 [expr {$x - 0.2}] 14.6 [expr {$x + 0.2}] 17.0
+    rect metal3 [expr {$cx + $x - 0.25}] [expr {$cy + 16.55}] [expr {$cx + $x + 0.25}] [expr {$cy + 17.05}]
+    via3 [expr {$cx + $x}] [expr {$cy + 16.8}]
+    via2 [expr {$cx + $x}] [expr {$cy + 16.8}]
 }
 
 dict for {net ys} $spiney {
