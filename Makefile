@@ -15,6 +15,9 @@ logic:
 layout:
 	$(TCLSH) scripts/build_layout.tcl
 
+layout-png: layout
+	$(TCLSH) scripts/layout_png.tcl
+
 # the review table in the specification's form; doc/design_review.rst is a copy of this output
 review:
 	$(TCLSH) scripts/review_rst.tcl build/doc/design_review.rst

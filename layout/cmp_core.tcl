@@ -149,11 +149,16 @@ pmos psq1 sp {sq vdda} 0.84 0.15
 pmos psq2 qb {q sq} 0.84 0.15
 pmos psb1 sm {vdda sb} 0.84 0.15
 pmos psb2 q {sb qb} 0.84 0.15
-set row(p2) {pzp pzn 2.0 ppm pcm pxm pxp pcp ppp 1.0 pbm pbp 1.0 psq1 psq2 psb1 psb2 2.0}
-foreach s {pd az ck} {
+
+# level shifters in columns: vdda pmos below, nmos on the one substrate (vssa) above, vddd pmos on top;
+# vssd reaches nmos sources only
+foreach {s in} {pd pd az az ck clkc} {
     pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.42 0.15
     pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.42 0.15
-    lappend row(p2) ${s}_p2 ${s}_p3
+    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.42 0.15
+    nmos ${s}_n2 $in [list ${s}_xb vssa] 1 0.15
+    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 1 0.15
+    pmos ${s}_p1 $in [list ${s}_inb vddd] 0.42 0.15 1 vddd
 }
 pmos pd_p4 pd_xb {pda vdda} 0.84 0.15
 pmos pd_p5 pd_x {vdda pdab} 0.84 0.15
@@ -161,24 +166,6 @@ pmos az_p4 az_xb {aza vdda} 0.84 0.15
 pmos az_p5 az_x {vdda azab} 0.84 0.15
 pmos ck_p4 ck_xb {clka vdda} 0.84 0.15
 pmos ck_p5 ck_x {vdda clkab} 0.84 0.15
-lappend row(p2) pd_p4 pd_p5 az_p4 az_p5 ck_p4 ck_p5 2.5
-pmos pd_p1 pd {pd_inb vddd} 0.42 0.15 1 vddd
-pmos az_p1 az {az_inb vddd} 0.42 0.15 1 vddd
-pmos ck_p1 clkc {ck_inb vddd} 0.42 0.15 1 vddd
-pmos dn_p2 dn_x {dn_xb vddd} 0.42 0.15 1 vddd
-pmos dn_p3 dn_xb {vddd dn_x} 0.42 0.15 1 vddd
-pmos dn_p4 dn_xb {cmp vddd} 0.84 0.15 1 vddd
-pmos dn_p5 dn_x {vddd dn_xd} 0.84 0.15 1 vddd
-lappend row(p2) pd_p1 az_p1 ck_p1 dn_p2 dn_p3 dn_p4 dn_p5
-
-# level shifters: nmos, all on the one substrate (vssa); vssd reaches sources only
-set row(n3) {}
-foreach {s in} {pd pd az az ck clkc} {
-    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.42 0.15
-    nmos ${s}_n2 $in [list ${s}_xb vssa] 1 0.15
-    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 1 0.15
-    lappend row(n3) ${s}_n1 ${s}_n2 ${s}_n3
-}
 nmos pd_n4 pd_xb {pda vssa} 0.42 0.15
 nmos pd_n5 pd_x {vssa pdab} 0.42 0.15
 nmos az_n4 az_xb {aza vssa} 0.42 0.15
@@ -189,42 +176,65 @@ nmos dn_n2 q {dn_xb vssd} 1 0.15
 nmos dn_n3 qb {vssd dn_x} 1 0.15
 nmos dn_n4 dn_xb {cmp vssd} 0.42 0.15
 nmos dn_n5 dn_x {vssd dn_xd} 0.42 0.15
-lappend row(n3) pd_n4 pd_n5 az_n4 az_n5 ck_n4 ck_n5 1.0 dn_n2 dn_n3 dn_n4 dn_n5
+pmos dn_p2 dn_x {dn_xb vddd} 0.42 0.15 1 vddd
+pmos dn_p3 dn_xb {vddd dn_x} 0.42 0.15 1 vddd
+pmos dn_p4 dn_xb {cmp vddd} 0.84 0.15 1 vddd
+pmos dn_p5 dn_x {vddd dn_xd} 0.84 0.15 1 vddd
 
-# x of each cell in its row, then the row shifted so that its axis of symmetry is at x = 0
-proc place_row {r axis} {
-    global row dev xat rowlist
-    set x 0.0
-    set last ""
-    foreach item $row($r) {
-        if {[string is double -strict $item]} {
-            set x [expr {$x + $item}]
-            set last ""
-            continue
+set row(p2) {pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5 1.0 pzp pzn 2.0
+             ppm pcm pxm pxp pcp ppp 1.0 ck_p2 ck_p3 ck_p4 ck_p5 1.0 pbm pbp 1.0 psq1 psq2 psb1 psb2}
+set row(n2) {nzp nzn 2.6 nxp ninp ntail ninn nxn @pbm nbm nbp @psq1 0.8 nsq1 nsq2 nsb1 nsb2}
+set row(n3) {@pd_p2 pd_n2 pd_n3 pd_n4 pd_n5 pd_n1 @az_p2 az_n2 az_n3 az_n4 az_n5 az_n1
+             @ck_p2 ck_n2 ck_n3 ck_n4 ck_n5 ck_n1 @psq1 dn_n2 dn_n3 dn_n4 dn_n5}
+set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1 @ck_n1 ck_p1 @dn_n2 dn_p2 dn_p3 dn_p4 dn_p5}
+
+# x of each cell in its row, shifted so that the row's axis of symmetry is at x = 0;
+# @name starts the next cell at the x of a cell in a row placed before
+proc place_row {r {axis ""}} {
+    global row dev xat
+    set shift 0.0
+    foreach pass {relative absolute} {
+        set x $shift
+        set last ""
+        foreach item $row($r) {
+            if {[string is double -strict $item]} {
+                set x [expr {$x + $item}]
+                set last ""
+                continue
+            }
+            if {[string index $item 0] eq "@"} {
+                if {$pass eq "absolute"} {
+                    set to $xat([string range $item 1 end])
+                    if {$to > $x + 0.001} {
+                        set x $to
+                        set last ""
+                    }
+                }
+                continue
+            }
+            # abutted cells share their guard ring, whose contacts line up only between cells of one height
+            if {$last ne "" && (abs([dict get $dev($last) h] - [dict get $dev($item) h]) > 0.001
+                    || [dict get $dev($last) body] ne [dict get $dev($item) body])} {
+                set x [expr {$x + 0.5}]
+            }
+            set xat($item) $x
+            set x [expr {$x + [dict get $dev($item) w]}]
+            set last $item
         }
-        # abutted cells share their guard ring, whose contacts line up only between cells of one height
-        if {$last ne "" && (abs([dict get $dev($last) h] - [dict get $dev($item) h]) > 0.001
-                || [dict get $dev($last) body] ne [dict get $dev($item) body])} {
-            set x [expr {$x + 0.5}]
-        }
-        set xat($item) $x
-        set x [expr {$x + [dict get $dev($item) w]}]
-        set last $item
-    }
-    lassign $axis name side
-    set a [expr {$xat($name) + ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
-    foreach item $row($r) {
-        if {[info exists xat($item)]} { set xat($item) [expr {$xat($item) - $a}] }
+        if {$axis eq ""} break
+        lassign $axis name side
+        set shift [expr {-$xat($name) - ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
     }
 }
 place_row n1 {nl7 right}
 place_row p1 {pb1 right}
-place_row n2 {ntail centre}
 place_row p2 {pxm right}
-place_row n3 {az_n2 centre}
+place_row n2 {ntail centre}
+place_row n3
+place_row p3
 
 # rows from the bottom; channels c lie below row c, and one more above the last
-set rows {n1 p1 cap n2 p2 n3}
+set rows {n1 p1 cap n2 p2 n3 p3}
 set capshift -16.1
 
 # terminals: channel, net, x, where it comes from (below or above), and its row and height in the row
@@ -237,7 +247,7 @@ set ri 0
 foreach r $rows {
     if {$r ne "cap"} {
         foreach name $row($r) {
-            if {![info exists dev($name)]} continue
+            if {![info exists xat($name)]} continue
             set d $dev($name)
             set pads [dict get $d pads]
             set pad [lindex $pads [expr {[llength $pads] / 2}]]
@@ -265,40 +275,101 @@ set xmax [expr {$capshift + 33.9}]
 foreach r $rows {
     if {$r eq "cap"} continue
     foreach name $row($r) {
-        if {![info exists dev($name)]} continue
+        if {![info exists xat($name)]} continue
         set xmin [expr {min($xmin, $xat($name))}]
         set xmax [expr {max($xmax, $xat($name) + [dict get $dev($name) w])}]
     }
 }
 
-# a net in more than one channel, or a supply with rails, gets a vertical met2 spine
-# beside the rows, on the side where most of its terminals are
+# places where a met2 riser can cross a row: the shared guard rings between cells, points in the gaps,
+# and beyond the ends; under the caps only beyond the ends
+proc places {r} {
+    global row xat dev capshift
+    if {$r eq "cap"} {
+        set x0 [expr {$capshift - 0.2}]
+        set x1 [expr {$capshift + 33.9}]
+        set edges {}
+    } else {
+        set cells {}
+        foreach name $row($r) {
+            if {![info exists xat($name)]} continue
+            lappend cells [list $xat($name) [expr {$xat($name) + [dict get $dev($name) w]}]]
+        }
+        set cells [lsort -real -index 0 $cells]
+        set x0 [lindex $cells 0 0]
+        set x1 [lindex $cells end 1]
+        set edges $x0
+        foreach left [lrange $cells 0 end-1] right [lrange $cells 1 end] {
+            set a [lindex $left 1]
+            set b [lindex $right 0]
+            for {set x $a} {$x < $b - 0.05} {set x [expr {$x + 0.7}]} { lappend edges $x }
+            lappend edges $b
+        }
+        lappend edges $x1
+    }
+    set out $edges
+    for {set k 1} {$k <= 30} {incr k} {
+        lappend out [expr {$x0 - 0.7 * $k}] [expr {$x1 + 0.7 * $k}]
+    }
+    return $out
+}
+
+# a net in more than one channel rises through each row between them at the free place nearest its terminals
 set channels {}
 foreach t $terms {
     lassign $t c net x
     dict lappend channels $net $c
     dict lappend netx $net $x
 }
-set spines {vssa left vdda left}
+set risers {}
+foreach r $rows { set taken($r) {} }
 dict for {net cs} $channels {
-    if {[dict exists $spines $net]} continue
-    if {[llength [lsort -unique $cs]] > 1} {
-        set xs [dict get $netx $net]
-        set mean [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        dict set spines $net [expr {$mean < 0 ? "left" : "right"}]
+    if {$net in {vssa vdda}} continue
+    set cs [lsort -integer -unique $cs]
+    if {[llength $cs] < 2} continue
+    for {set c [lindex $cs 0]} {$c < [lindex $cs end]} {incr c} {
+        set xs {}
+        foreach t $terms {
+            lassign $t tc tn tx
+            if {$tn eq $net && ($tc == $c || $tc == $c + 1)} { lappend xs $tx }
+        }
+        if {![llength $xs]} { set xs [dict get $netx $net] }
+        set target [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+        set r [lindex $rows $c]
+        set best ""
+        set cost ""
+        foreach x [places $r] {
+            set free 1
+            foreach u $taken($r) { if {abs($u - $x) < 0.65} { set free 0; break } }
+            if {!$free} continue
+            # a place where the riser would meet another net's stub from the far side costs more
+            set d [expr {abs($x - $target)}]
+            foreach t $terms {
+                lassign $t tc tn tx td
+                if {$tn ne $net && abs($tx - $x) < 0.5
+                        && (($tc == $c && $td eq "below") || ($tc == $c + 1 && $td eq "above"))} {
+                    set d [expr {$d + 10.0}]
+                    break
+                }
+            }
+            if {$cost eq "" || $d < $cost} {
+                set cost $d
+                set best $x
+            }
+        }
+        lappend taken($r) $best
+        lappend risers [list $net $c $best]
+        term $c $net $best above $r 0 riser
+        term [expr {$c + 1}] $net $best below $r 0 riser
     }
 }
-set nleft 0
-set nright 0
-dict for {net side} $spines {
-    if {$side eq "left"} {
-        dict set spinex $net [expr {$xmin - 1.5 - 0.7 * $nleft}]
-        incr nleft
-    } else {
-        dict set spinex $net [expr {$xmax + 1.5 + 0.7 * $nright}]
-        incr nright
-    }
+
+# supplies: met2 spines left of everything, joined to every rail of their body
+foreach r $rows {
+    foreach x $taken($r) { set xmin [expr {min($xmin, $x)}] }
 }
+dict set spinex vssa [expr {$xmin - 1.5}]
+dict set spinex vdda [expr {$xmin - 2.2}]
 
 # true where a stub of net a from below meets, at the same x, a stub of net b from above:
 # b's track must then be higher than a's
@@ -416,7 +487,7 @@ for {set c 0} {$c < $nchan} {incr c} {
     } else {
         set rowh($r) 0.0
         foreach name $row($r) {
-            if {[info exists dev($name)]} { set rowh($r) [expr {max($rowh($r), [dict get $dev($name) h])}] }
+            if {[info exists xat($name)]} { set rowh($r) [expr {max($rowh($r), [dict get $dev($name) h])}] }
         }
     }
     set y [expr {$y + $rowh($r)}]
@@ -430,7 +501,7 @@ proc tracky {c net} {
 foreach r $rows {
     if {$r eq "cap"} continue
     foreach name $row($r) {
-        if {![info exists dev($name)]} continue
+        if {![info exists xat($name)]} continue
         set d $dev($name)
         select cell $name
         move to [um [expr {$xat($name) + [dict get $d rx]}]] [um [expr {$rowy($r) + [dict get $d ry]}]]
@@ -444,7 +515,7 @@ foreach r $rows {
     set y0 $rowy($r)
     set groups {}
     foreach name $row($r) {
-        if {![info exists dev($name)]} continue
+        if {![info exists xat($name)]} continue
         set d $dev($name)
         set body [dict get $d body]
         set x0 $xat($name)
@@ -469,7 +540,7 @@ foreach r $rows {
     foreach g $groups {
         lassign $g body x0 x1 h
         # one well over the group, so that gaps between its cells hold no well spacing
-        if {$r in {p1 p2}} { rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + $h + 0.4}] }
+        if {$r in {p1 p2 p3}} { rect nwell [expr {$x0 - 0.4}] [expr {$y0 - 0.4}] [expr {$x1 + 0.4}] [expr {$y0 + $h + 0.4}] }
         if {[dict exists $spinex $body]} {
             set sx [dict get $spinex $body]
             set x0 [expr {min($x0, $sx - 0.16)}]
@@ -490,7 +561,7 @@ foreach t $terms {
     set ty [tracky $c $net]
     set y [expr {$rowy($r) + $yrel}]
     if {$kind eq "m1"} { via1 $x $y }
-    rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty
+    if {$kind ne "riser"} { rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty }
     via2 $x $ty
     dict lappend landing [list $c $net] $x
 }
@@ -504,6 +575,11 @@ dict for {key xs} $landing {
             rect via2 [expr {$a - 0.14}] [expr {$ty - 0.14}] [expr {$b + 0.14}] [expr {$ty + 0.14}]
         }
     }
+}
+
+foreach riser $risers {
+    lassign $riser net c x
+    rect metal2 [expr {$x - 0.15}] [tracky $c $net] [expr {$x + 0.15}] [tracky [expr {$c + 1}] $net]
 }
 
 # tracks, and spines joining a net's tracks
@@ -596,7 +672,6 @@ proc pin {net} {
     }
     box [um $x] [um $y] [um $x] [um $y]
     label $net c $layer
-    port make
 }
 foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az clkc pd pda cmp op on lp ln} {
     pin $net
