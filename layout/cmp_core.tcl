@@ -181,9 +181,9 @@ pmos dn_p3 dn_xb {vddd dn_x} 0.42 0.15 1 vddd
 pmos dn_p4 dn_xb {cmp vddd} 0.84 0.15 1 vddd
 pmos dn_p5 dn_x {vddd dn_xd} 0.84 0.15 1 vddd
 
-set row(p2) {pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5 1.0 pzp pzn 2.0
-             ppm pcm pxm pxp pcp ppp 1.0 ck_p2 ck_p3 ck_p4 ck_p5 1.0 pbm pbp 1.0 psq1 psq2 psb1 psb2}
-set row(n2) {nzp nzn 2.6 nxp ninp ntail ninn nxn @pbm nbm nbp @psq1 0.8 nsq1 nsq2 nsb1 nsb2}
+set row(p2) {pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5 1.0 pbm pzp 1.2
+             ppm pcm pxm pxp pcp ppp 1.2 pzn pbp 1.0 ck_p2 ck_p3 ck_p4 ck_p5 1.0 psq1 psq2 psb1 psb2}
+set row(n2) {nbm nzp 0.6 nxp ninp ntail ninn nxn 0.6 nzn nbp @psq1 0.8 nsq1 nsq2 nsb1 nsb2}
 set row(n3) {@pd_p2 pd_n2 pd_n3 pd_n4 pd_n5 pd_n1 @az_p2 az_n2 az_n3 az_n4 az_n5 az_n1
              @ck_p2 ck_n2 ck_n3 ck_n4 ck_n5 ck_n1 @psq1 dn_n2 dn_n3 dn_n4 dn_n5}
 set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1 @ck_n1 ck_p1 @dn_n2 dn_p2 dn_p3 dn_p4 dn_p5}
@@ -222,11 +222,13 @@ proc place_row {r {axis ""}} {
             set last $item
         }
         if {$axis eq ""} break
-        lassign $axis name side
-        set shift [expr {-$xat($name) - ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
+        lassign $axis name side offset
+        if {$offset eq ""} { set offset 0.0 }
+        set shift [expr {$offset - $xat($name) - ($side eq "right" ? [dict get $dev($name) w] : [dict get $dev($name) w] / 2.0)}]
     }
 }
-place_row n1 {nl7 right}
+# the loads sit 0.35 um off the axis, so that their gate stubs clear the pair's drain stubs
+place_row n1 {nl7 right 0.35}
 place_row p1 {pb1 right}
 place_row p2 {pxm right}
 place_row n2 {ntail centre}
@@ -249,8 +251,10 @@ foreach r $rows {
         foreach name $row($r) {
             if {![info exists xat($name)]} continue
             set d $dev($name)
+            # the gate is reached at the pad nearest the axis of symmetry among the middle ones
             set pads [dict get $d pads]
-            set pad [lindex $pads [expr {[llength $pads] / 2}]]
+            set n [llength $pads]
+            set pad [lindex $pads [expr {$xat($name) + [dict get $d w] / 2 < 0 ? $n / 2 : ($n - 1) / 2}]]
             term [expr {$ri + 1}] [dict get $d gate] [expr {$xat($name) + [lindex $pad 0]}] below $r [expr {[lindex $pad 1] + 0.16}] m1
             foreach strip [dict get $d sd] net [dict get $d drains] {
                 if {$net eq [dict get $d body]} continue
@@ -262,7 +266,7 @@ foreach r $rows {
 }
 
 # coupling capacitors: bottom plates down to the preamplifier, top plates up to the latch
-set capleads {ccn {-3.2 on ln} ccp {3.2 op lp}}
+set capleads {ccp {-3.2 op lp} ccn {3.2 on ln}}
 foreach {name lead} $capleads {
     lassign $lead x bottom top
     term 2 $bottom $x above cap 5.55 m2
@@ -323,44 +327,89 @@ foreach t $terms {
 }
 set risers {}
 foreach r $rows { set taken($r) {} }
+
+# the two halves of the comparator: each pair is drawn mirrored about x = 0, and the nets
+# that reach both halves run out symmetric, so that neither half sees more coupling
+set pairs {lp ln dm dp ym yp}
+set centred {clka tl vlcm aza azab}
+proc partner {net} {
+    global pairs
+    set i [lsearch -exact $pairs $net]
+    if {$i < 0} { return "" }
+    return [lindex $pairs [expr {$i ^ 1}]]
+}
+
+# cost of a riser of net through row c at x, or "" where the place is taken
+proc riser_cost {net c x target} {
+    global taken rows terms
+    set r [lindex $rows $c]
+    foreach u $taken($r) { if {abs($u - $x) < 0.65} { return "" } }
+    # a place where the riser would meet another net's stub from the far side costs more,
+    # and so does one that runs beside a net of the comparator's two halves
+    global pairs
+    set d [expr {abs($x - $target)}]
+    foreach t $terms {
+        lassign $t tc tn tx td
+        if {$tn eq $net || ($tc != $c && $tc != $c + 1)} continue
+        if {abs($tx - $x) < 0.5
+                && (($tc == $c && $td eq "below") || ($tc == $c + 1 && $td eq "above"))} {
+            set d [expr {$d + 10.0}]
+        }
+        if {$tn in $pairs && $net ni $pairs && abs($tx - $x) < 1.2} {
+            set d [expr {$d + 5.0}]
+        }
+    }
+    return $d
+}
+proc add_riser {net c x} {
+    global taken rows risers
+    set r [lindex $rows $c]
+    lappend taken($r) $x
+    lappend risers [list $net $c $x]
+    term $c $net $x above $r 0 riser
+    term [expr {$c + 1}] $net $x below $r 0 riser
+}
+proc target {net c} {
+    global terms netx
+    set xs {}
+    foreach t $terms {
+        lassign $t tc tn tx
+        if {$tn eq $net && ($tc == $c || $tc == $c + 1) && [lindex $t 6] ne "riser"} { lappend xs $tx }
+    }
+    if {![llength $xs]} { set xs [dict get $netx $net] }
+    expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}
+}
+
 dict for {net cs} $channels {
     if {$net in {vssa vdda}} continue
     set cs [lsort -integer -unique $cs]
     if {[llength $cs] < 2} continue
+    set other [partner $net]
+    if {$other ne "" && [lsearch -exact $pairs $net] % 2} continue
     for {set c [lindex $cs 0]} {$c < [lindex $cs end]} {incr c} {
-        set xs {}
-        foreach t $terms {
-            lassign $t tc tn tx
-            if {$tn eq $net && ($tc == $c || $tc == $c + 1)} { lappend xs $tx }
-        }
-        if {![llength $xs]} { set xs [dict get $netx $net] }
-        set target [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
         set r [lindex $rows $c]
         set best ""
         set cost ""
+        set t [expr {$net in $centred ? 0.0 : [target $net $c]}]
         foreach x [places $r] {
-            set free 1
-            foreach u $taken($r) { if {abs($u - $x) < 0.65} { set free 0; break } }
-            if {!$free} continue
-            # a place where the riser would meet another net's stub from the far side costs more
-            set d [expr {abs($x - $target)}]
-            foreach t $terms {
-                lassign $t tc tn tx td
-                if {$tn ne $net && abs($tx - $x) < 0.5
-                        && (($tc == $c && $td eq "below") || ($tc == $c + 1 && $td eq "above"))} {
-                    set d [expr {$d + 10.0}]
-                    break
-                }
+            set d [riser_cost $net $c $x $t]
+            if {$d eq ""} continue
+            if {$other ne ""} {
+                if {abs(2 * $x) < 0.65} continue
+                set mirrored 0
+            foreach y [places $r] { if {abs($y + $x) < 0.01} { set mirrored 1; break } }
+            if {!$mirrored} continue
+            set e [riser_cost $other $c [expr {-$x}] [expr {-$t}]]
+                if {$e eq ""} continue
+                set d [expr {$d + $e}]
             }
             if {$cost eq "" || $d < $cost} {
                 set cost $d
                 set best $x
             }
         }
-        lappend taken($r) $best
-        lappend risers [list $net $c $best]
-        term $c $net $best above $r 0 riser
-        term [expr {$c + 1}] $net $best below $r 0 riser
+        add_riser $net $c $best
+        if {$other ne ""} { add_riser $other $c [expr {-$best}] }
     }
 }
 
@@ -403,51 +452,101 @@ for {set c 0} {$c < $nchan} {incr c} {
         }
         dict lappend from $net $dir
     }
+    set group [dict create]
+    dict for {net dirs} $from {
+        set dirs [lsort -unique $dirs]
+        dict set group $net [expr {[llength $dirs] > 1 ? "both" : [lindex $dirs 0]}]
+    }
+    dict for {net g} $group {
+        set other [partner $net]
+        if {$other ne "" && [dict exists $group $other] && [dict get $group $other] ne $g} {
+            dict set group $net both
+            dict set group $other both
+        }
+    }
     set used 0
-    foreach group {below both above} {
-        set items {}
-        dict for {net s} $span {
-            set dirs [lsort -unique [dict get $from $net]]
-            set g [expr {[llength $dirs] > 1 ? "both" : [lindex $dirs 0]}]
-            if {$g ne $group} continue
-            lassign $s a b
+    foreach g {below both above} {
+        # units: a net, or both nets of a pair, which take adjacent tracks between two empty ones
+        set units {}
+        set items [dict create]
+        dict for {net sp} $span {
+            if {[dict get $group $net] ne $g} continue
+            lassign $sp a b
             if {[dict exists $spinex $net]} {
                 set sx [dict get $spinex $net]
                 set a [expr {min($a, $sx)}]
                 set b [expr {max($b, $sx)}]
             }
-            lappend items [list $net [expr {$a - 0.5}] [expr {$b + 0.5}]]
+            if {$net in $centred} {
+                set m [expr {max(abs($a), abs($b))}]
+                set a [expr {-$m}]
+                set b $m
+            }
+            dict set items $net [list [expr {$a - 0.5}] [expr {$b + 0.5}]]
+            set other [partner $net]
+            if {$other eq ""} {
+                lappend units [list $net]
+            } elseif {[dict exists $span $other] && [dict get $group $other] eq $g} {
+                if {[lsearch -exact $pairs $net] % 2 == 0} { lappend units [list $net $other] }
+            } else {
+                lappend units [list $net]
+            }
         }
-        if {$group eq "both"} {
-            # one track each, ordered so that no stub from below passes a stub from above that ends lower
-            set order {}
-            set left [lsort -index 0 $items]
+        set singles {}
+        set order {}
+        if {$g eq "both"} {
+            # ordered so that no stub from below passes a stub from above that ends lower
+            set left [lsort -index 0 $units]
             while {[llength $left]} {
                 set picked -1
                 for {set i 0} {$i < [llength $left]} {incr i} {
-                    set a [lindex $left $i 0]
+                    set unit [lindex $left $i]
                     set free 1
-                    foreach item $left {
-                        set b [lindex $item 0]
-                        if {$b ne $a && [crosses $c $b $a]} { set free 0; break }
+                    foreach other $left {
+                        if {$other eq $unit} continue
+                        foreach n $other {
+                            foreach m $unit { if {[crosses $c $n $m]} { set free 0 } }
+                        }
                     }
                     if {$free} { set picked $i; break }
                 }
-                if {$picked < 0} { error "cmp_core: no track order in channel $c for [lsort -index 0 $left]" }
+                if {$picked < 0} {
+                    set why {}
+                    foreach u1 $left { foreach u2 $left { foreach n $u1 { foreach m $u2 {
+                        if {$n ne $m && [crosses $c $n $m]} { lappend why "$n<$m" }
+                    } } } }
+                    foreach t $terms { if {[lindex $t 0] == $c && [lindex $t 1] in [concat {*}$left]} { puts stderr "  $t" } }
+                    error "cmp_core: no track order in channel $c for $left: $why"
+                }
                 lappend order [lindex $left $picked]
                 set left [lreplace $left $picked $picked]
             }
-            foreach item $order {
-                lassign $item net a b
+        } else {
+            foreach unit $units {
+                if {[llength $unit] == 2} { lappend order $unit } else { lappend singles [lindex $unit 0] }
+            }
+        }
+        foreach unit $order {
+            if {[llength $unit] == 2} {
+                lassign $unit n1 n2
+                if {[crosses $c $n1 $n2] && [crosses $c $n2 $n1]} { error "cmp_core: the pair $unit crosses itself in channel $c" }
+                if {[crosses $c $n2 $n1]} { set unit [list $n2 $n1] }
+                incr used
+            }
+            foreach net $unit {
+                lassign [dict get $items $net] a b
                 dict set track $c $net $used
                 dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
                 incr used
             }
-            continue
+            if {[llength $unit] == 2} { incr used }
         }
         set ends {}
-        foreach item [lsort -real -index 1 $items] {
-            lassign $item net a b
+        foreach net [lsort -command {apply {{x y} {
+                upvar items items
+                expr {[lindex [dict get $items $x] 0] < [lindex [dict get $items $y] 0] ? -1 : 1}
+            }}} $singles] {
+            lassign [dict get $items $net] a b
             set k 0
             while {$k < [llength $ends] && [lindex $ends $k] > $a} { incr k }
             if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
@@ -611,8 +710,8 @@ proc capm4 {x0 y0 x1 y1} {
     global cx cy
     rect metal4 [expr {$cx + $x0}] [expr {$cy + $y0}] [expr {$cx + $x1}] [expr {$cy + $y1}]
 }
-cap ccn 9 9 5.4 6.1
-cap ccp 9 9 17.8 6.1
+cap ccp 9 9 5.4 6.1
+cap ccn 9 9 17.8 6.1
 set i 0
 foreach {w l x y} {2 2 0 0.7  9 2 5.4 0.7  9 2 17.8 0.7  2 2 30.2 0.7
                    2 9 0 6.1  2 9 30.2 6.1
@@ -677,6 +776,11 @@ foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az clkc pd pda cmp op on lp
     pin $net
 }
 
+if {[info exists ::env(CMP_CORE_DEBUG)]} {
+    foreach t $terms { if {[lindex $t 1] in $::env(CMP_CORE_DEBUG)} { puts "term $t" } }
+    foreach r $risers { if {[lindex $r 0] in $::env(CMP_CORE_DEBUG)} { puts "riser $r" } }
+    dict for {c nets} $track { dict for {n k} $nets { if {$n in $::env(CMP_CORE_DEBUG)} { puts "track $c $n $k [dict get $trackspan $c $n]" } } }
+}
 select top cell
 puts "cmp_core: [format %.2f [expr {$xmax - $xmin}]] x [format %.2f $y] um inside the spines"
 writeall force
