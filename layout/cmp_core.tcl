@@ -44,7 +44,7 @@ proc device {name type body gate drains args} {
     select cell $name
     set real [box values]
     set def [instance list celldef $name]
-    writeall force $def
+    if {![file exists $def.mag]} { writeall force $def }
     set fixed [cellname property $def FIXED_BBOX]
     lassign $fixed fx0 fy0 fx1 fy1
     set f [open $def.mag]
@@ -290,8 +290,8 @@ foreach r $rows {
 proc places {r} {
     global row xat dev capshift
     if {$r eq "cap"} {
-        set x0 [expr {$capshift - 0.2}]
-        set x1 [expr {$capshift + 33.9}]
+        set x1 [expr {max(0.2 - $capshift, $capshift + 33.9)}]
+        set x0 [expr {-$x1}]
         set edges {}
     } else {
         set cells {}
@@ -408,6 +408,7 @@ dict for {net cs} $channels {
                 set best $x
             }
         }
+        if {$best eq ""} { error "cmp_core: no place for $net to rise through [lindex $rows $c]" }
         add_riser $net $c $best
         if {$other ne ""} { add_riser $other $c [expr {-$best}] }
     }
