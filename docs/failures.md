@@ -28,6 +28,21 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | The noise estimate rose to 0.41, 0.32 and 0.53 mV (tt, ss, ff), over the plan's 0.35 mV and within the 0.6 mV row | smaller output node capacitance and the short loads' own noise, the price of the faster pole | not mended; kept as the trade for the pole, with 0.07 mV left under the row at ff |
 | Codes at ss read 7 LSB off (979 for 972, 47 for 51) while tt and ff were exact (adc_dc, full signoff run of 2026-12-25 11:45) | the comparator decided as if it had 13 mV of offset: at cycle 14 the bottoms return to VIN as az closes, the top plates and preamplifier outputs swing and kick the storage nodes through Cc, and the auto-zero TG (svt 0.42/0.15 at vlcm 0.83 V, mid-rail) is 4.5 MOhm at ss, -40 C, 1.62 V, so lp - ln was still 110 mV when az opened; cmp_offset starts its auto-zero from a balanced operating point and could not see it | lvt TG, nmos 1/0.15 and pmos 1/0.35: 26 kOhm at ss (tau 7 ns against 312.5 ns of az), 2.4 kOhm at tt; adc_dc at every corner holds it |
 
+## Comparator layout (layout/cmp_core.tcl)
+
+Figures in this table are from the extracted core (`signoff run signoff/cmp_core.toml`, 2026-12-25) unless a line says otherwise.
+
+| what failed | cause | fix |
+|---|---|---|
+| The second batch run of the script doubled every device, and a generated cell could not be placed at all | Magic's `load` read the cmp_core.mag of the previous run, and it refuses a generated cell on an exact copy of itself at the origin | the script deletes its own outputs first, and each device is generated at its own place before it is moved into its row |
+| LVS merged the three up-shifters into one | their net names were written in braces, so the shifter prefix was never substituted | the nets are built with list |
+| LVS shorted vssd to az, clkc and cmp | the places offered to a net rising through a row included points inside cells, so a riser ran over a device's own stubs | a riser crosses a row only on a shared guard ring, in a gap or beyond the row's ends |
+| DRC: licon and mcon spacing between neighbouring cells | abutted guard rings of cells of unequal height carry contact rows that do not line up | 0.5 um between cells of unequal height, and ring vias over 60% of the bottom edge |
+| DRC: n-well spacing inside the pmos rows | the gaps between cells of one well left slivers between their wells | one n-well is painted over each group of cells on the same supply |
+| DRC: capm.2b and capm.11 around the storage capacitors | met3 of the lead stacks and of the channel tracks lay within 1.2 um of a bottom plate and 1.34 um of capm | 3.4 um between capacitors, lead stacks midway between a capacitor and its dummy, and a margin around the capacitor row |
+| The latch gave the same decision for +1 mV and -1 mV at tt, and followed the input only at 10 mV | the latch clock's riser ran beside ln's riser (1.68 fF to ln, 0.12 fF to lp), so each clock edge kicked one input; with every coupling capacitor moved to ground the same netlist decided at 1 mV | the two halves mirrored about one axis (auto-zero switches, buffers, risers of each pair), the pairs on adjacent tracks with empty tracks beside them, the clock risen on the axis; it then decides at 1 mV at every corner |
+| Delay 4.15, 6.49 and 2.83 ns at tt, ss and ff against the 4 ns row | the channel wiring puts 10 to 18 fF on each net of the latch, SR latch and level shifters (clka 26 fF), where the schematic was sized with 1 to 4 fF; with the wiring capacitance removed the extracted core gives 1.48 ns at tt | not mended; listed on signoff/pending. Shared tracks for the pairs and buffers beside the SR latch gave 3.5 ns at tt, but the uneven coupling from sm and sp into ym and yp then cost the 1 mV decision at ff, so that version was not kept |
+
 ## Control (sar_ctrl)
 
 | what failed | cause | fix |
