@@ -34,7 +34,7 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# kit device, generated at the origin; its contacts are read back from the cell it wrote
+# kit device with its guard ring; its contacts are read back from the cell that magic wrote
 proc device {name type body gate drains args} {
     global dev
     # a generated cell can't land on a copy of itself, so each starts at its own place
@@ -134,7 +134,7 @@ nmos nsb1 sm {qb vssa} 0.42 0.15
 nmos nsb2 q {vssa qb} 0.42 0.15
 set row(n2) {nzp nzn 2.6 nxp ninp ntail ninn nxn 1.0 nbm nbp 1.0 nsq1 nsq2 nsb1 nsb2}
 
-# the same, pmos; the level shifters' vddd devices sit in their own well at the right
+# the same, pmos
 plvt pzp azab {lp vlcm} 1 0.35
 plvt pzn azab {vlcm ln} 1 0.35
 pmos ppm clka {dm vdda} 0.5 0.15
@@ -777,13 +777,9 @@ foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az clkc pd pda cmp op on lp
     pin $net
 }
 
-if {[info exists ::env(CMP_CORE_DEBUG)]} {
-    foreach t $terms { if {[lindex $t 1] in $::env(CMP_CORE_DEBUG)} { puts "term $t" } }
-    foreach r $risers { if {[lindex $r 0] in $::env(CMP_CORE_DEBUG)} { puts "riser $r" } }
-    dict for {c nets} $track { dict for {n k} $nets { if {$n in $::env(CMP_CORE_DEBUG)} { puts "track $c $n $k [dict get $trackspan $c $n]" } } }
-}
 select top cell
-puts "cmp_core: [format %.2f [expr {$xmax - $xmin}]] x [format %.2f $y] um inside the spines"
+lassign [box values] x0 y0 x1 y1
+puts "cmp_core: [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
 writeall force
 gds write cmp_core.gds
 quit -noprompt
