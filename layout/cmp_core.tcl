@@ -132,7 +132,6 @@ nmos nsq1 sp {q vssa} 0.42 0.15
 nmos nsq2 qb {vssa q} 0.42 0.15
 nmos nsb1 sm {qb vssa} 0.42 0.15
 nmos nsb2 q {vssa qb} 0.42 0.15
-set row(n2) {nzp nzn 2.6 nxp ninp ntail ninn nxn 1.0 nbm nbp 1.0 nsq1 nsq2 nsb1 nsb2}
 
 # the same, pmos
 plvt pzp azab {lp vlcm} 1 0.35

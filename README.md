@@ -63,11 +63,13 @@ The same CI run took 40 minutes (2398 s) on 8 cores, over the 30 minute aim (a r
 |---|---|
 | `make demo` | builds everything and converts the six DC inputs of the specification at the typical corner on the whole transistor circuit, printing each code beside its ideal one (the main job) |
 | `make test` | builds everything, runs the measurement tests, then `signoff run` on each configuration in signoff/, and prints signoff/pending |
-| `make` | netlists the xschem leaves and builds the control's views into build/ |
+| `make` | netlists the xschem leaves, builds the control's views and draws the comparator core into build/ |
+| `make layout` | draws cmp_core in Magic from layout/cmp_core.tcl into build/layout/cmp_core.gds |
+| `make layout-png` | draws the layout picture docs/cmp_core_layout.png with KLayout's Python |
 
 ## Tools
 
-The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU), xschem, Icarus Verilog, Yosys, tclsh and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
+The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU), xschem, Icarus Verilog, Yosys, Magic, tclsh and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
 
 ## Blocks
 
@@ -80,6 +82,23 @@ The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU),
 | sar_ctrl | SAR control | rtl/sar_ctrl.sv |
 
 The leaf schematics are typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
+
+## Layout
+
+The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. NMOS and PMOS rows alternate with routing channels, in which met3 tracks run horizontally and met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The input pair is a common centroid (ABBA, two fingers a cell) with a dummy at each end, the diode loads and cross-coupled sinks are interleaved and mirrored with the halves exchanged, and the two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa. Each top plate faces the latch and each bottom plate the preamplifier. The auto-zero switches, the StrongARM and its buffers are mirrored about one axis, each pair of the two halves (lp and ln, dm and dp, ym and yp) runs on adjacent tracks with mirrored risers, and the latch clock rises on the axis. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
+
+signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). The run of 2026-12-25 (`signoff run signoff/cmp_core.toml`) gave:
+
+| check or figure | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS, Magic and netgen | match |
+| cmp_core.area_um2 | 7735 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 515 |
+| planted slip layout_cc_plates_reversed | caught by LVS |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 4.15 ns at tt, 6.49 ns at ss, 2.83 ns at ff (missed at tt and ss) |
+
+The delay row is missed because the channel wiring loads each net of the latch, SR latch and level shifters with 10 to 18 fF, where the schematic was sized with 1 to 4 fF; the same extracted netlist with its wiring capacitance removed gives 1.48 ns at tt. The row stands in signoff/pending, and the converter still simulates the core's schematic.
 
 ## Pins
 
