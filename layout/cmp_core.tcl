@@ -531,13 +531,13 @@ for {set c 0} {$c < $nchan} {incr c} {
                 lassign $unit n1 n2
                 if {[crosses $c $n1 $n2] && [crosses $c $n2 $n1]} { error "cmp_core: the pair $unit crosses itself in channel $c" }
                 if {[crosses $c $n2 $n1]} { set unit [list $n2 $n1] }
-                incr used
+                incr used 2
             }
             foreach net $unit {
                 lassign [dict get $items $net] a b
                 dict set track $c $net $used
                 dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
-                incr used
+                incr used [llength $unit]
             }
             if {[llength $unit] == 2} { incr used }
         }
@@ -554,6 +554,24 @@ for {set c 0} {$c < $nchan} {incr c} {
             dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
         }
         incr used [llength $ends]
+    }
+    # landings of two nets that meet from opposite sides at one x must not sit on neighbouring tracks,
+    # whose via pads would touch: the upper net and all above it move up one track
+    set moved 1
+    while {$moved} {
+        set moved 0
+        dict for {a ka} [dict get $track $c] {
+            dict for {b kb} [dict get $track $c] {
+                if {$kb != $ka + 1 || !([crosses $c $a $b] || [crosses $c $b $a])} continue
+                dict for {n k} [dict get $track $c] {
+                    if {$k >= $kb} { dict set track $c $n [expr {$k + 1}] }
+                }
+                incr used
+                set moved 1
+                break
+            }
+            if {$moved} break
+        }
     }
     set ntracks($c) $used
 }
@@ -572,11 +590,11 @@ foreach t1 $terms {
 }
 
 # rows and channels from the bottom up
-set pitch 0.7
+# tracks alternate between met1 and met3, 0.35 um apart; a pair shares one layer, with an empty track between
 set y 0.0
 for {set c 0} {$c < $nchan} {incr c} {
     set chan($c) $y
-    set height [expr {$ntracks($c) ? 2.0 + $pitch * ($ntracks($c) - 1) : 2.4}]
+    set height [expr {$ntracks($c) ? 2.0 + 0.35 * ($ntracks($c) - 1) : 2.4}]
     set y [expr {$y + $height}]
     if {$c == [llength $rows]} break
     set r [lindex $rows $c]
@@ -592,8 +610,15 @@ for {set c 0} {$c < $nchan} {incr c} {
     set y [expr {$y + $rowh($r)}]
 }
 proc tracky {c net} {
-    global chan track pitch
-    expr {$chan($c) + 1.0 + $pitch * [dict get $track $c $net]}
+    global chan track
+    expr {$chan($c) + 1.0 + 0.35 * [dict get $track $c $net]}
+}
+proc tracklayer {c net} {
+    global track
+    expr {[dict get $track $c $net] % 2 ? "metal3" : "metal1"}
+}
+proc landing {layer x y} {
+    if {$layer eq "metal3"} { via2 $x $y } else { via1 $x $y }
 }
 
 # devices
@@ -661,17 +686,26 @@ foreach t $terms {
     set y [expr {$rowy($r) + $yrel}]
     if {$kind eq "m1"} { via1 $x $y }
     if {$kind ne "riser"} { rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] $ty }
-    via2 $x $ty
+    landing [tracklayer $c $net] $x $ty
     dict lappend landing [list $c $net] $x
 }
 dict for {key xs} $landing {
     set ty [tracky {*}$key]
     set xs [lsort -real $xs]
     foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
-        if {$b - $a < 0.8} {
-            rect metal2 [expr {$a - 0.14}] [expr {$ty - 0.185}] [expr {$b + 0.14}] [expr {$ty + 0.185}]
+        # the track's pads are joined where they would leave a notch, the cuts only where they would crowd
+        if {$b - $a >= 0.8} continue
+        if {[tracklayer {*}$key] eq "metal3"} {
             rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.165}] [expr {$b + 0.165}] [expr {$ty + 0.165}]
+        } else {
+            rect metal1 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
+        }
+        if {$b - $a >= 0.45} continue
+        rect metal2 [expr {$a - 0.14}] [expr {$ty - 0.185}] [expr {$b + 0.14}] [expr {$ty + 0.185}]
+        if {[tracklayer {*}$key] eq "metal3"} {
             rect via2 [expr {$a - 0.14}] [expr {$ty - 0.14}] [expr {$b + 0.14}] [expr {$ty + 0.14}]
+        } else {
+            rect via1 [expr {$a - 0.13}] [expr {$ty - 0.13}] [expr {$b + 0.13}] [expr {$ty + 0.13}]
         }
     }
 }
@@ -690,10 +724,14 @@ dict for {c nets} $trackspan {
             set sx [dict get $spinex $net]
             set a [expr {min($a, $sx)}]
             set b [expr {max($b, $sx)}]
-            via2 $sx $ty
+            landing [tracklayer $c $net] $sx $ty
             dict lappend spiney $net $ty
         }
-        rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.15}] [expr {$b + 0.165}] [expr {$ty + 0.15}]
+        if {[tracklayer $c $net] eq "metal3"} {
+            rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.15}] [expr {$b + 0.165}] [expr {$ty + 0.15}]
+        } else {
+            rect metal1 [expr {$a - 0.13}] [expr {$ty - 0.115}] [expr {$b + 0.13}] [expr {$ty + 0.115}]
+        }
     }
 }
 
@@ -764,7 +802,7 @@ proc pin {net} {
                 lassign [dict get $nets $net] a b
                 set x [expr {($a + $b) / 2}]
                 set y [tracky $c $net]
-                set layer metal3
+                set layer [tracklayer $c $net]
                 break
             }
         }
