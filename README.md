@@ -85,7 +85,7 @@ The leaf schematics are typed out by xschem/gen/gen_sch.tcl from the device tabl
 
 ## Layout
 
-The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. NMOS and PMOS rows alternate with routing channels, in which met3 tracks run horizontally and met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The input pair is a common centroid (ABBA, two fingers a cell) with a dummy at each end, the diode loads and cross-coupled sinks are interleaved and mirrored with the halves exchanged, and the two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa. Each top plate faces the latch and each bottom plate the preamplifier. The auto-zero switches, the StrongARM and its buffers are mirrored about one axis, each pair of the two halves (lp and ln, dm and dp, ym and yp) runs on adjacent tracks with mirrored risers, and the latch clock rises on the axis. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
+The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. NMOS and PMOS rows alternate with routing channels, in which horizontal tracks alternate between met1 and met3 and met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The input pair is a common centroid (ABBA, two fingers a cell) with a dummy at each end, the diode loads and cross-coupled sinks are interleaved and mirrored with the halves exchanged, and the two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa. Each top plate faces the latch and each bottom plate the preamplifier. The auto-zero switches, the StrongARM and its buffers are mirrored about one axis, each pair of the two halves (lp and ln, dm and dp, ym and yp) runs on adjacent tracks with mirrored risers, and the latch clock rises on the axis. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
 
 signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). The run of 2026-12-25 (`signoff run signoff/cmp_core.toml`) gave:
 
@@ -93,12 +93,12 @@ signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| cmp_core.area_um2 | 7735 |
-| cmp_core.wiring_fF, all extracted wiring capacitance | 515 |
+| cmp_core.area_um2 | 6373 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 482 |
 | planted slip layout_cc_plates_reversed | caught by LVS |
-| comparator delay at 1 mV, extracted core, limit 4 ns | 4.15 ns at tt, 6.49 ns at ss, 2.83 ns at ff (missed at tt and ss) |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 3.78 ns at tt, 5.84 ns at ss, 2.61 ns at ff (missed at ss) |
 
-The delay row is missed because the channel wiring loads each net of the latch, SR latch and level shifters with 10 to 18 fF, where the schematic was sized with 1 to 4 fF; the same extracted netlist with its wiring capacitance removed gives 1.48 ns at tt. The row stands in signoff/pending, and the converter still simulates the core's schematic.
+The delay row is missed at ss because the channel wiring loads each net of the latch, SR latch and level shifters with 8 to 21 fF, where the schematic was sized with 1 to 4 fF. The extracted netlist with its wiring capacitance removed gives 1.48 ns at tt. The extracted core's systematic offset at tt lies between 0.2 and 0.5 mV (the delay deck with ±0.2 mV gives one decision throughout, with ±0.5 mV it follows the input). The row stands in signoff/pending, and the converter still simulates the core's schematic.
 
 ## Pins
 
