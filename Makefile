@@ -2,15 +2,21 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic review demo test check crossings split clean
+.PHONY: all cells logic layout layout-png review demo test check crossings split clean
 
-all: cells logic review
+all: cells logic layout review
 
 cells:
 	$(TCLSH) scripts/build_cells.tcl
 
 logic:
 	$(TCLSH) scripts/build_logic.tcl
+
+layout:
+	$(TCLSH) scripts/build_layout.tcl
+
+layout-png: layout
+	$(TCLSH) scripts/layout_png.tcl
 
 # the review table in the specification's form; doc/design_review.rst is a copy of this output
 review:
@@ -27,7 +33,7 @@ test: all check
 
 # outside ci: each block's shortest bench at the crossings of the ranges, and split supplies
 crossings: all
-	$(TCLSH) scripts/sweep.tcl sweeps/crossings.toml bias_startup cmp_gain cmp_delay cmp_noise pd_current
+	$(TCLSH) scripts/sweep.tcl sweeps/crossings.toml bias_startup cmp_gain cmp_delay cmp_noise dac_settle pd_current
 
 split: all
 	$(TCLSH) scripts/sweep.tcl sweeps/split.toml pd_current adc_dc

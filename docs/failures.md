@@ -31,6 +31,23 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | The first wired drawing of ls_up gave no netlist (xschem exit status 10) | the complement inverter's gate was joined to x by a label, but the drawn x node had no label of its own, so xschem saw two nets | the x node carries an x label; netgen then matched every drawn cmp_core leaf against its generated netlist, properties included |
 | At the crossing ff, 125 C, VDDA 1.62 V the preamplifier gain fell to 3.94 at CM 0.2 V, 15.4% below its value at CM 0.4 V (make crossings, schematic, 2026-12-25) | with VDDA low the pair's well sits closer to its source, so the body effect lifts the source less; at CM 0.2 V the pair had 0.25 V across it against a Vdsat of 0.17 V, and its gds rose from 2.0 to 6.8 uS, which loads an output whose diode conductance is mostly cancelled by the sinks | 14 diode units and 11 sink units of 0.42/0.5 in place of 8 and 6: the wider diodes sit lower, so the pair keeps its headroom, and the ratio 11/14 keeps the gain; 4.41 at CM 0.2 V there (spread 8.4%), 4.74 to 5.39 at the three corners, offset sigma after auto-zero at that crossing and CM 0.2 V 0.74 mV in place of 1.24 mV (10 samples), noise estimate 0.47 mV at ff in place of 0.52 mV; the output pole is 3.7 ns at ss, over the plan's 3 ns, and cmp_delay improved (2.34 ns at ss) |
 
+## Comparator layout (layout/cmp_core.tcl)
+
+Figures in this table are from the extracted core (`signoff run signoff/cmp_core.toml`, 2026-12-25) unless a line says otherwise.
+
+| what failed | cause | fix |
+|---|---|---|
+| The second batch run of the script doubled every device, and a generated cell could not be placed at all | Magic's `load` read the cmp_core.mag of the previous run, and it refuses a generated cell on an exact copy of itself at the origin | the script deletes its own outputs first, and each device is generated at its own place before it is moved into its row |
+| LVS merged the three up-shifters into one | their net names were written in braces, so the shifter prefix was never substituted | the nets are built with list |
+| LVS shorted vssd to az, clkc and cmp | the places offered to a net rising through a row included points inside cells, so a riser ran over a device's own stubs | a riser crosses a row only on a shared guard ring, in a gap or beyond the row's ends |
+| DRC: licon and mcon spacing between neighbouring cells | abutted guard rings of cells of unequal height carry contact rows that do not line up | 0.5 um between cells of unequal height, and ring vias over 60% of the bottom edge |
+| DRC: n-well spacing inside the pmos rows | the gaps between cells of one well left slivers between their wells | one n-well is painted over each group of cells on the same supply |
+| DRC: capm.2b and capm.11 around the storage capacitors | met3 of the lead stacks and of the channel tracks lay within 1.2 um of a bottom plate and 1.34 um of capm | 3.4 um between capacitors, lead stacks midway between a capacitor and its dummy, and a margin around the capacitor row |
+| The latch gave the same decision for +1 mV and -1 mV at tt, and followed the input only at 10 mV | the latch clock's riser ran beside ln's riser (1.68 fF to ln, 0.12 fF to lp), so each clock edge kicked one input; with every coupling capacitor moved to ground the same netlist decided at 1 mV | the two halves mirrored about one axis (auto-zero switches, buffers, risers of each pair), the pairs on adjacent tracks with empty tracks beside them, the clock risen on the axis; it then decides at 1 mV at every corner |
+| Delay 4.15, 6.49 and 2.83 ns at tt, ss and ff against the 4 ns row | the channel wiring put 10 to 18 fF on each net of the latch, SR latch and level shifters (clka 26 fF), where the schematic was sized with 1 to 4 fF; with the wiring capacitance removed the extracted core gives 1.48 ns at tt | tracks alternate between met1 and met3 at half the pitch, so the channels and their stubs are about half as tall: 3.78, 5.84 and 2.61 ns, still missed at ss and listed on signoff/pending. Buffers beside the SR latch (3.5 ns at tt) and an SR latch split about the axis each cost the 1 mV decision, at ff or at every corner, through uneven coupling from sm and sp into ym and yp, so neither was kept |
+| LVS shorted op to on once the tracks alternated | two vias of one net within 0.8 um were joined by a met2 strip, which now reached the via pad of a neighbouring net's track 0.35 um away | cuts are joined only within 0.45 um; pads further apart are joined on the track's own layer only |
+| DRC: met2 spacing between via pads on neighbouring tracks | two nets that meet at one x from opposite sides could land on tracks 0.35 um apart | such a pair is moved two tracks apart |
+
 ## Control (sar_ctrl)
 
 | what failed | cause | fix |
