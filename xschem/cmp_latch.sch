@@ -16,9 +16,11 @@ pair drains} 760 -240 0 0 0.2 0.2 {}
 T {input pair 16/0.5: 8 um2 for a latch offset
 under 3 mV sigma, beta still 0.87 at ff} -60 80 0 0 0.2 0.2 {}
 T {clocked tail} 480 60 0 0 0.2 0.2 {}
-T {buffers: equal, state-free
-load on ym and yp} 880 70 0 0 0.2 0.2 {}
-T {sr nor: q = nor(sp, qb)} 1130 70 0 0 0.2 0.2 {}
+T {buffers 0.84/0.84: equal, state-free
+load on ym and yp, sized for the
+drawn sm and sp nets (10 to 16 fF)} 880 70 0 0 0.2 0.2 {}
+T {sr nor: q = nor(sp, qb),
+1.68 series pmos, 0.84 nmos} 1130 70 0 0 0.2 0.2 {}
 T {sr nor: qb = nor(sm, q)} 1640 70 0 0 0.2 0.2 {}
 N -100 -400 40 -400 {lab=vdda}
 N 40 -400 160 -400 {lab=vdda}
@@ -296,7 +298,7 @@ C {devices/lab_pin.sym} 800 -150 0 1 {name=l13 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 760 -120 0 1 {name=l14 sig_type=std_logic lab=dp}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP7
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -308,7 +310,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN5
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -322,7 +324,7 @@ C {devices/lab_pin.sym} 860 -100 0 0 {name=l15 sig_type=std_logic lab=ym}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l16 sig_type=std_logic lab=sm}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MP8
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -334,7 +336,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MN6
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -348,7 +350,7 @@ C {devices/lab_pin.sym} 1000 -150 0 0 {name=l17 sig_type=std_logic lab=yp}
 C {devices/lab_pin.sym} 1060 -150 0 0 {name=l25 sig_type=std_logic lab=sp}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -300 0 0 {name=MP9
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -361,7 +363,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 -255 0 0 {name=l18 sig_type=std_logic lab=n1}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 -210 0 1 {name=MP10
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -374,7 +376,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 -210 0 0 {name=l19 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MN7
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -386,7 +388,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1400 0 0 1 {name=MN8
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -399,7 +401,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1220 -120 0 0 {name=l20 sig_type=std_logic lab=q}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -300 0 1 {name=MP11
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -412,7 +414,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1780 -255 0 1 {name=l21 sig_type=std_logic lab=n2}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 -210 0 0 {name=MP12
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -425,7 +427,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1780 -210 0 1 {name=l22 sig_type=std_logic lab=vdda}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 1 {name=MN9
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -437,7 +439,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=MN10
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

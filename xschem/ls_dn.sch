@@ -9,11 +9,11 @@ T {vdda has no device here. It stays a port
 because cmp_core instantiates the cell by position.} 80 -375 0 0 0.2 0.2 {}
 T {nmos bodies on the
 substrate (vssa)} 20 170 0 0 0.2 0.2 {}
-T {pull-downs 1/0.15: work
+T {pull-downs 2/0.15: work
 with vdda below vddd} 240 170 0 0 0.2 0.2 {}
 T {cross-coupled,
 weak} 360 -280 0 0 0.2 0.2 {}
-T {output inverter:
+T {output inverter 1.68/0.84:
 out = in} 600 170 0 0 0.2 0.2 {}
 T {dummy inverter: equal
 load on x and xb} 760 170 0 0 0.2 0.2 {}
@@ -69,7 +69,7 @@ N 800 -170 800 -80 {lab=xd}
 N 800 -80 800 -30 {lab=xd}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=MN2
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -83,7 +83,7 @@ C {devices/lab_pin.sym} 540 0 0 1 {name=l1 sig_type=std_logic lab=in}
 C {devices/lab_pin.sym} 500 0 0 0 {name=l2 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MN3
 L=0.15
-W=1
+W=2
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -96,7 +96,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 0 0 1 {name=l3 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -200 0 0 {name=MP2
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 1 {name=MP3
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 300 -110 0 0 {name=l4 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 340 -130 0 0 {name=l5 sig_type=std_logic lab=xb}
 C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MP4
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN4
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -148,7 +148,7 @@ C {devices/lab_pin.sym} 660 0 0 1 {name=l6 sig_type=std_logic lab=vssa}
 C {devices/lab_pin.sym} 660 -80 0 1 {name=l7 sig_type=std_logic lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=MP5
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -160,7 +160,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN5
 L=0.15
-W=0.42
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
