@@ -41,8 +41,10 @@ Cdone done 0 2f
 .save v(vinp) v(vinn) v(smpt) v(done) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4)
 + v(dout3) v(dout2) v(dout1) v(dout0)
 
-* klu takes a quarter to a half off the transient of the whole converter
-.option klu
+* klu takes a quarter to a half off the transient of the whole converter. reltol 1e-3 in place of
+* the global 1e-4 halves the time steps and moved the top-plate difference at every trial by at most
+* 5 uV (two conversions at tt); the offset bench keeps its own 1e-5
+.option klu reltol=1e-3
 
 .control
 tran 5n 7300n

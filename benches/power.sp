@@ -36,8 +36,10 @@ Cdone done 0 2f
 
 .save v(done) v(xvdda.src) v(xvddd.src) v(xvref.src) i(v.xvdda.vs) i(v.xvddd.vs) i(v.xvref.vs)
 
-* klu takes a quarter to a half off the transient of the whole converter
-.option klu
+* klu takes a quarter to a half off the transient of the whole converter. reltol 1e-3 in place of
+* the global 1e-4 halves the time steps and moved the top-plate difference at every trial by at most
+* 5 uV (two conversions at tt); the offset bench keeps its own 1e-5
+.option klu reltol=1e-3
 
 .control
 tran 5n 3300n

@@ -8,13 +8,12 @@ T {* cross-coupled pmos level shifter, vddd to vdda, zero static current, true a
 T {input inverter on vddd,
 nmos body on the
 substrate (vssa)} 20 170 0 0 0.2 0.2 {}
-T {pull-downs 2/0.15: stronger than
+T {pull-downs 1/0.15: stronger than
 the pmos at vddd 1.62 V, vdda 1.98 V} 240 170 0 0 0.2 0.2 {}
 T {cross-coupled,
 weak} 360 -280 0 0 0.2 0.2 {}
-T {output inverter 1.68/0.84:
-out = in, drives the drawn
-latch clock net (about 20 fF)} 600 170 0 0 0.2 0.2 {}
+T {output inverter:
+out = in} 600 170 0 0 0.2 0.2 {}
 T {complement
 inverter} 760 170 0 0 0.2 0.2 {}
 C {devices/iopin.sym} 0 -180 2 0 {name=p1 lab=vddd}
@@ -87,7 +86,7 @@ N 800 -170 800 -80 {lab=outb}
 N 800 -80 800 -30 {lab=outb}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -100 0 0 {name=MP1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -99,7 +98,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 100 0 0 0 {name=MN1
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -112,7 +111,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 120 0 0 1 {name=l1 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/nfet_01v8.sym} 520 0 0 1 {name=MN2
 L=0.15
-W=2
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -125,7 +124,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 540 0 0 1 {name=l2 sig_type=std_logic lab=in}
 C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MN3
 L=0.15
-W=2
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -137,7 +136,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 480 -200 0 0 {name=MP2
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -149,7 +148,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 1 {name=MP3
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,7 +160,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 640 -200 0 0 {name=MP4
 L=0.15
-W=1.68
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -173,7 +172,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MN4
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -186,7 +185,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 -80 0 1 {name=l3 sig_type=std_logic lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -200 0 0 {name=MP5
 L=0.15
-W=1.68
+W=0.84
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -198,7 +197,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MN5
 L=0.15
-W=0.84
+W=0.42
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
