@@ -40,7 +40,7 @@ Cw_b0 b0 vssa 3f
 Cw_bd bd vssa 3f
 Cw_vin vin vssa 60f
 Cw_gin g_in vssd 30f
-Cw_ginb g_inb vssd 40f
+Cw_ginb g_inb vssd 45f
 Cw_holdb holdb vssd 30f
 Cw_vref vref vssa 60f
 .ends cdac

@@ -19,8 +19,8 @@ dac_ctl {* dac sample control: non-overlapping vin transmission-gate drive and h
   {M3pb pfet_01v8 {en_hold fin n3 vddd} 0.84 0.15 1 1 "en_hold nor2"} \
   {M3na nfet_01v8 {en_hold smp vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
   {M3nb nfet_01v8 {en_hold fin vssd vssd} 0.42 0.15 1 1 "en_hold nor2"} \
-  {M4p pfet_01v8 {g_inb en_in vddd vddd} 0.84 0.15 1 8 "predriver of the vin gates"} \
-  {M4n nfet_01v8 {g_inb en_in vssd vssd} 0.42 0.15 1 8 "predriver; g_inb drives every lvt pmos of the vin gates (1.68/0.35), about 400 fF"} \
+  {M4p pfet_01v8 {g_inb en_in vddd vddd} 0.84 0.15 1 16 "predriver of the vin gates"} \
+  {M4n nfet_01v8 {g_inb en_in vssd vssd} 0.42 0.15 1 16 "predriver; g_inb drives every lvt pmos of the vin gates (3.36/0.35), about 800 fF"} \
   {M5p pfet_01v8 {g_in g_inb vddd vddd} 0.84 0.15 1 4 "driver of the vin nmos gates, about 110 fF"} \
   {M5n nfet_01v8 {g_in g_inb vssd vssd} 0.42 0.15 1 4 "driver of the vin nmos gates"} \
   {M6p pfet_01v8 {holdb en_hold vddd vddd} 0.84 0.15 1 4 "holdb: drives 22 nor3 inputs"} \
@@ -82,7 +82,7 @@ dac_sw {* dac bit switch: transmission gate to vin, pmos to vref, nmos to vssa, 
   {M13p pfet_01v8 {fgnd fg1 vddd vddd} 0.84 1 1 1 "feedback fgnd, l = 1"} \
   {M13n nfet_01v8 {fgnd fg1 vssd vssd} 0.42 1 1 1 "feedback fgnd, l = 1"} \
   {MSin nfet_01v8_lvt {bot g_in vin vssa} 0.84 0.15 1 s "vin tg nmos, lvt: at ss, -40 C and vddd 1.62 V an svt gate is near 1 Mohm at 0.85 to 0.95 V; lvt keeps the gate under 20 kohm (s = 1)"} \
-  {MSip pfet_01v8_lvt {bot g_inb vin vddd} 1.68 0.35 1 s "vin tg pmos, lvt at its minimum length 0.35"} \
+  {MSip pfet_01v8_lvt {bot g_inb vin vddd} 3.36 0.35 2 s "vin tg pmos, lvt at its minimum length 0.35; four times the nmos width keeps the on-resistance change over 0 to 1.2 V times the bit capacitance under 0.1 ns at tt"} \
   {MSr pfet_01v8 {bot g_refb vref vddd} 6.3 0.15 2 s "pmos to vref: only 1.2 V of gate drive, 2.5 kohm (s = 1) at ss, -40 C; the bits that hold vref must follow the top plate while another bit falls"} \
   {MSg nfet_01v8 {bot g_gnd gsrc vssa} 0.42 0.15 1 s "nmos to vssa: minimum, so little channel charge lands on the plate when it lets go"} \
   {RSg res_high_po {gsrc vssa vssa} 0.35 25 1 s "26 kohm (s = 1) in series: the plate falls about ten times slower than the bits on vref recover, so the top plate does not undershoot"} \

@@ -55,13 +55,14 @@ Figures are from dac_settle on the schematic (signoff sim, 2026-12-25) unless a 
 
 | what failed | cause | fix |
 |---|---|---|
-| At ss (1.62 V, -40 C) the MSB bottom plate was 1.49 mV from the source at the sample instant, and bits 9 to 4 up to 1.56 mV (review of the whole converter, case 1) | the svt input gate passes 0.85 to 0.95 V only through two channels near threshold, about 970 kOhm for s = 1 at 0.85 V, so 30 kOhm on the MSB | lvt input gates, nmos 0.84/0.15 and pmos 1.68/0.35, at most 19.5 kOhm for s = 1 at ss, -40 C: 0.012 mV at ss, 0.024 mV at tt and 0.096 mV at ff |
-| The MSB reached VSSA 15.6 ns after its code edge at ss and 13.6 ns at tt, and the top plate settled only 9.9 ns before the latch clock at ss (case 2) | the slow pull-down that made the VSSA delay also drove the bit's last driver, whose gates grow with the bit | one fixed delay stage (l = 4 into a 35 fF gate capacitor), then three buffers tapered to the bit: VSSA connects 4.1 to 6.9 ns after the code edge over the corners, and the margin is 14.3 ns at ss |
+| At ss (1.62 V, -40 C) the MSB bottom plate was 1.49 mV from the source at the sample instant, and bits 9 to 4 up to 1.56 mV (review of the whole converter, case 1) | the svt input gate passes 0.85 to 0.95 V only through two channels near threshold, about 970 kOhm for s = 1 at 0.85 V, so 30 kOhm on the MSB | lvt input gates, nmos 0.84/0.15 and pmos 3.36/0.35, at most 11.8 kOhm for s = 1 at ss, -40 C (19.5 kOhm with a pmos of 1.68): 0.011 mV at ss, 0.025 mV at tt and 0.092 mV at ff |
+| The MSB reached VSSA 15.6 ns after its code edge at ss and 13.6 ns at tt, and the top plate settled only 9.9 ns before the latch clock at ss (case 2) | the slow pull-down that made the VSSA delay also drove the bit's last driver, whose gates grow with the bit | one fixed delay stage (l = 4 into a 35 fF gate capacitor), then three buffers tapered to the bit: VSSA connects 4.1 to 6.9 ns after the code edge over the corners, and the margin is 14.4 ns at ss |
 | The top plate fell to -0.41 V at ss in the bit 9 trial of an n side at full scale, 0.25 V below its settled value | the svt VREF pmos has only 1.2 V of gate drive, 9.2 kOhm for s = 1 at ss, -40 C, against 1.0 kOhm for the VSSA nmos, so the bits held at VREF were pulled down through the top plate while the MSB fell | VREF pmos 6.3/0.15 (2.5 kOhm for s = 1) and a slow VSSA path |
-| With the VSSA nmos slowed by its length (0.42/2) the top plate still fell to -0.27 V at ss, now in the bit 8 trial | the long channel's charge (about 200 fC on the MSB) landed on the floating MSB plate when it let go of VSSA and took it to -0.14 V | a minimum nmos with a res_high_po of 26 kOhm (s = 1) in series, which slows the fall without channel charge: -0.193 V at ss, -0.183 V at tt, -0.157 V at ff |
+| With the VSSA nmos slowed by its length (0.42/2) the top plate still fell to -0.27 V at ss, now in the bit 8 trial | the long channel's charge (about 200 fC on the MSB) landed on the floating MSB plate when it let go of VSSA and took it to -0.14 V | a minimum nmos with a res_high_po of 26 kOhm (s = 1) in series, which slows the fall without channel charge: -0.194 V at ss, -0.184 V at tt, -0.158 V at ff |
 | A slow fall of the VSSA gate (driver nmos of l = 2) left -0.26 V | the gate still fell in 0.9 ns, faster than the 1.2 ns that the switch needs to drain its own channel | dropped for the series resistor |
 | The dead time between a bit's VSSA and VREF switches fell to 0.35 ns at tt and 0.44 ns at ff, under the 0.5 ns budget | the VREF side now turns on through fast sized buffers, and fgnd came back through two minimum inverters | fgnd through inverters of l = 2 and l = 1: 2.1 ns at tt, 3.2 ns at ss and 1.5 ns at ff |
-| dac_settle took 137 s at ss, over its 120 s aim | the DAC grew to about 500 devices | the deck uses the KLU solver (about 105 s at ss) |
+| dac_settle took 137 s at ss, over its 120 s aim | the DAC grew to about 500 devices a side, and other runs shared the machine | the deck uses the KLU solver; a run at ss takes 80 s on a quiet machine and up to 140 s beside three other simulations |
+| signoff left the tracking row unmeasured ("seems not to be printed in mV") | the figure, 0.0118 mV, lies far below its 0.59 mV bar, which signoff reads as a missing unit prefix | the bench lists track_err_mv in as_printed |
 
 ## Measurement tests
 
