@@ -37,5 +37,5 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
-| 1 | the MSB bottom plates track too slowly at ss: with vinp at 0.90 V after the p side's MSB sat at VSSA, 1.36 mV is left at the sample instant and the top plates start bit 9 about 0.46 LSB apart | fixed | lvt input gates, with their width scaled with the bit up to the MSB (s = 32, 16 units to one s) and the pmos four times the nmos width | dac_tracking, a project row at every corner (at most 0.59 mV): 0.025, 0.011 and 0.092 mV at tt, ss and ff, 0.026 mV at ss and 125 C, against 1.56 mV at ss before the fix (signoff sim dac_settle, schematic, 2026-12-25); adc_dc at ss, 0 LSB |
+| 1 | the MSB bottom plates track too slowly at ss: with vinp at 0.90 V after the p side's MSB sat at VSSA, 1.36 mV is left at the sample instant and the top plates start bit 9 about 0.46 LSB apart | fixed | lvt input gates, with their width scaled with the bit up to the MSB (s = 32, 16 units to one s) and the pmos four times the nmos width | dac_tracking, a project row at every corner (at most 0.59 mV): 0.025, 0.011 and 0.092 mV at tt, ss and ff, 0.026 mV at ss and 125 C, against 1.56 mV at ss before the fix (signoff sim dac_settle, schematic, 2026-12-25); adc_dc at ss and ff, 0 LSB, and adc_ramp at tt, 0 LSB on 3 mismatch samples with the plates 6.0 mV apart when az opens (signoff sim, schematic, 2026-12-25) |
 | 2 | the MSB bottom plate floats 13 to 23 ns between VREF and VSSA, so the top plates settle only 4.7 ns before the latch clock at ss and 125 C, and topn undershoots to -0.355 V at ss, -40 C | fixed | the VSSA delay is one fixed minimum stage followed by buffers sized for the bit; the VREF pmos is 3.75 times wider and the VSSA nmos is a minimum device with a res_high_po in series, so no plate falls faster than the plates on VREF recover | dac_settle_margin (at least 10 ns): 19.6, 14.4 and 19.2 ns at tt, ss and ff, 12.3 ns at ss and 125 C (9.9 ns at ss before); dac_top_undershoot (at least -0.2 V): -0.184, -0.194 and -0.158 V, -0.172 V at ss and 125 C (-0.413 V at ss before); dac_break_before_make and dac_vssa_after_vref (each at least 0.5 ns) |
