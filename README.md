@@ -15,7 +15,7 @@ EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC ha
   VREF,VCM ─┘  │ dp[9:0],smp,smpt  ┌─────────┴─────┐   ┌──────┴───────────────────┐ │
                └──── (VDDD) ───────│ sar_bias      │   │ sar_ctrl (SystemVerilog, │◀┘
                                    │ β-multiplier  │   │ VDDD): sample, AZ, trials│── DOUT[9:0], DONE
-                            PD ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
+                      pda (LS) ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
 ```
 
 The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp).
@@ -111,7 +111,7 @@ The delay row is missed at ss because the channel wiring loads each net of the l
 | VINP, VINN | input | 0 to 1.2 V each | differential input, common mode 0.6 V |
 | CLK | input | VDDD | 16 MHz, 16 clocks a conversion |
 | RST_N | input | VDDD | low active, asynchronous assert, synchronous release |
-| PD | input | VDDA | high powers down bias and comparator and holds the control in reset |
+| PD | input | VDDD | high powers down bias and comparator and holds the control in reset; the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier |
 | DOUT[9:0], DONE | output | VDDD | offset binary, code = floor(Vd/LSB) + 512 clipped to 0 to 1023; DONE is high for one cycle when DOUT is new |
 
 ## Documents

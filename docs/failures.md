@@ -30,6 +30,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | Codes at ss read 7 LSB off (979 for 972, 47 for 51) while tt and ff were exact (adc_dc, full signoff run of 2026-12-25 11:45) | the comparator decided as if it had 13 mV of offset: at cycle 14 the bottoms return to VIN as az closes, the top plates and preamplifier outputs swing and kick the storage nodes through Cc, and the auto-zero TG (svt 0.42/0.15 at vlcm 0.83 V, mid-rail) is 4.5 MOhm at ss, -40 C, 1.62 V, so lp - ln was still 110 mV when az opened; cmp_offset starts its auto-zero from a balanced operating point and could not see it | lvt TG, nmos 1/0.15 and pmos 1/0.35: 26 kOhm at ss (tau 7 ns against 312.5 ns of az), 2.4 kOhm at tt; adc_dc at every corner holds it |
 | The first wired drawing of ls_up gave no netlist (xschem exit status 10) | the complement inverter's gate was joined to x by a label, but the drawn x node had no label of its own, so xschem saw two nets | the x node carries an x label; netgen then matched every drawn cmp_core leaf against its generated netlist, properties included |
 | At the crossing ff, 125 C, VDDA 1.62 V the preamplifier gain fell to 3.94 at CM 0.2 V, 15.4% below its value at CM 0.4 V (make crossings, schematic, 2026-12-25) | with VDDA low the pair's well sits closer to its source, so the body effect lifts the source less; at CM 0.2 V the pair had 0.25 V across it against a Vdsat of 0.17 V, and its gds rose from 2.0 to 6.8 uS, which loads an output whose diode conductance is mostly cancelled by the sinks | 14 diode units and 11 sink units of 0.42/0.5 in place of 8 and 6: the wider diodes sit lower, so the pair keeps its headroom, and the ratio 11/14 keeps the gain; 4.41 at CM 0.2 V there (spread 8.4%), 4.74 to 5.39 at the three corners, offset sigma after auto-zero at that crossing and CM 0.2 V 0.74 mV in place of 1.24 mV (10 samples), noise estimate 0.47 mV at ff in place of 0.52 mV; the output pole is 3.7 ns at ss, over the plan's 3 ns, and cmp_delay improved (2.34 ns at ss) |
+| With its level shifters doubled for the drawn core's wiring, the macro drew 2.03 uA from VDDA in power-down at ff, 125 C with VDDA 1.98 V (make split, schematic, commit 40b4a87) | the off pmos of each shifter's output and complement inverters leaked about 0.3 uA at 1.98 V and 125 C, and three shifters sit on VDDA | ls_up back to its first sizes; the latch's buffers and SR latch stay doubled on VDDA (1.11 uA in power-down at ff in all) and ls_dn on VDDD |
 
 ## Comparator layout (layout/cmp_core.tcl)
 
