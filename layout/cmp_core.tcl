@@ -83,9 +83,10 @@ proc plvt {name gate drains w l {nf 1}} {
     device $name pfet_01v8_lvt vdda $gate $drains w $w l $l nf $nf m 1
 }
 
-# preamplifier loads: diodes 1, 2 (8 fingers each) and cross-coupled sinks 3, 4 (6 each),
-# two fingers a cell, mirrored about the centre with the halves exchanged
-set loads {1 3 2 4 1 2 3 4 1 2 3 1 4 2}
+# preamplifier loads: diodes 1, 2 (14 fingers each) and cross-coupled sinks 3, 4 (11 each),
+# two fingers a cell, mirrored about the centre with the halves exchanged; the odd finger
+# of each sink is a one-finger cell beside the axis
+set loads {1 3 2 4 1 2 3 1 4 2 3 1 5 6 2 4 1 3 2 4 1 2 3 1 4 2}
 set row(n1) {}
 nlvt ndl vssa {vssa vssa} 0.42 0.5
 lappend row(n1) ndl
@@ -97,6 +98,8 @@ foreach k $loads {
         2 { nlvt nl$i op {vssa op vssa} 0.42 0.5 2 }
         3 { nlvt nl$i op {vssa on vssa} 0.42 0.5 2 }
         4 { nlvt nl$i on {vssa op vssa} 0.42 0.5 2 }
+        5 { nlvt nl$i op {vssa on} 0.42 0.5 }
+        6 { nlvt nl$i on {op vssa} 0.42 0.5 }
     }
     lappend row(n1) nl$i
 }
@@ -126,12 +129,12 @@ nmos ninp lp {dm tl dm tl dm} 4 0.5 4
 nmos ntail clka {tl vssa} 3 0.15
 nmos ninn ln {dp tl dp tl dp} 4 0.5 4
 nmos nxn ym {dp yp} 1 0.3
-nmos nbm ym {sm vssa} 0.42 0.15
-nmos nbp yp {vssa sp} 0.42 0.15
-nmos nsq1 sp {q vssa} 0.42 0.15
-nmos nsq2 qb {vssa q} 0.42 0.15
-nmos nsb1 sm {qb vssa} 0.42 0.15
-nmos nsb2 q {vssa qb} 0.42 0.15
+nmos nbm ym {sm vssa} 0.84 0.15
+nmos nbp yp {vssa sp} 0.84 0.15
+nmos nsq1 sp {q vssa} 0.84 0.15
+nmos nsq2 qb {vssa q} 0.84 0.15
+nmos nsb1 sm {qb vssa} 0.84 0.15
+nmos nsb2 q {vssa qb} 0.84 0.15
 
 # the same, pmos
 plvt pzp azab {lp vlcm} 1 0.35
@@ -142,43 +145,43 @@ pmos pxm yp {ym vdda} 1 0.3
 pmos pxp ym {vdda yp} 1 0.3
 pmos pcp clka {vdda yp} 0.5 0.15
 pmos ppp clka {vdda dp} 0.5 0.15
-pmos pbm ym {sm vdda} 0.42 0.15
-pmos pbp yp {vdda sp} 0.42 0.15
-pmos psq1 sp {sq vdda} 0.84 0.15
-pmos psq2 qb {q sq} 0.84 0.15
-pmos psb1 sm {vdda sb} 0.84 0.15
-pmos psb2 q {sb qb} 0.84 0.15
+pmos pbm ym {sm vdda} 0.84 0.15
+pmos pbp yp {vdda sp} 0.84 0.15
+pmos psq1 sp {sq vdda} 1.68 0.15
+pmos psq2 qb {q sq} 1.68 0.15
+pmos psb1 sm {vdda sb} 1.68 0.15
+pmos psb2 q {sb qb} 1.68 0.15
 
 # level shifters in columns: vdda pmos below, nmos on the one substrate (vssa) above, vddd pmos on top;
 # vssd reaches nmos sources only
 foreach {s in} {pd pd az az ck clkc} {
-    pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.42 0.15
-    pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.42 0.15
-    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.42 0.15
-    nmos ${s}_n2 $in [list ${s}_xb vssa] 1 0.15
-    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 1 0.15
-    pmos ${s}_p1 $in [list ${s}_inb vddd] 0.42 0.15 1 vddd
+    pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.84 0.15
+    pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.84 0.15
+    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.84 0.15
+    nmos ${s}_n2 $in [list ${s}_xb vssa] 2 0.15
+    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 2 0.15
+    pmos ${s}_p1 $in [list ${s}_inb vddd] 0.84 0.15 1 vddd
 }
-pmos pd_p4 pd_xb {pda vdda} 0.84 0.15
-pmos pd_p5 pd_x {vdda pdab} 0.84 0.15
-pmos az_p4 az_xb {aza vdda} 0.84 0.15
-pmos az_p5 az_x {vdda azab} 0.84 0.15
-pmos ck_p4 ck_xb {clka vdda} 0.84 0.15
-pmos ck_p5 ck_x {vdda clkab} 0.84 0.15
-nmos pd_n4 pd_xb {pda vssa} 0.42 0.15
-nmos pd_n5 pd_x {vssa pdab} 0.42 0.15
-nmos az_n4 az_xb {aza vssa} 0.42 0.15
-nmos az_n5 az_x {vssa azab} 0.42 0.15
-nmos ck_n4 ck_xb {clka vssa} 0.42 0.15
-nmos ck_n5 ck_x {vssa clkab} 0.42 0.15
-nmos dn_n2 q {dn_xb vssd} 1 0.15
-nmos dn_n3 qb {vssd dn_x} 1 0.15
-nmos dn_n4 dn_xb {cmp vssd} 0.42 0.15
-nmos dn_n5 dn_x {vssd dn_xd} 0.42 0.15
-pmos dn_p2 dn_x {dn_xb vddd} 0.42 0.15 1 vddd
-pmos dn_p3 dn_xb {vddd dn_x} 0.42 0.15 1 vddd
-pmos dn_p4 dn_xb {cmp vddd} 0.84 0.15 1 vddd
-pmos dn_p5 dn_x {vddd dn_xd} 0.84 0.15 1 vddd
+pmos pd_p4 pd_xb {pda vdda} 1.68 0.15
+pmos pd_p5 pd_x {vdda pdab} 1.68 0.15
+pmos az_p4 az_xb {aza vdda} 1.68 0.15
+pmos az_p5 az_x {vdda azab} 1.68 0.15
+pmos ck_p4 ck_xb {clka vdda} 1.68 0.15
+pmos ck_p5 ck_x {vdda clkab} 1.68 0.15
+nmos pd_n4 pd_xb {pda vssa} 0.84 0.15
+nmos pd_n5 pd_x {vssa pdab} 0.84 0.15
+nmos az_n4 az_xb {aza vssa} 0.84 0.15
+nmos az_n5 az_x {vssa azab} 0.84 0.15
+nmos ck_n4 ck_xb {clka vssa} 0.84 0.15
+nmos ck_n5 ck_x {vssa clkab} 0.84 0.15
+nmos dn_n2 q {dn_xb vssd} 2 0.15
+nmos dn_n3 qb {vssd dn_x} 2 0.15
+nmos dn_n4 dn_xb {cmp vssd} 0.84 0.15
+nmos dn_n5 dn_x {vssd dn_xd} 0.84 0.15
+pmos dn_p2 dn_x {dn_xb vddd} 0.84 0.15 1 vddd
+pmos dn_p3 dn_xb {vddd dn_x} 0.84 0.15 1 vddd
+pmos dn_p4 dn_xb {cmp vddd} 1.68 0.15 1 vddd
+pmos dn_p5 dn_x {vddd dn_xd} 1.68 0.15 1 vddd
 
 set row(p2) {pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5 1.0 pbm pzp 1.2
              ppm pcm pxm pxp pcp ppp 1.2 pzn pbp 1.0 ck_p2 ck_p3 ck_p4 ck_p5 1.0 psq1 psq2 psb1 psb2}
@@ -227,7 +230,7 @@ proc place_row {r {axis ""}} {
     }
 }
 # the loads sit 0.35 um off the axis, so that their gate stubs clear the pair's drain stubs
-place_row n1 {nl7 right 0.35}
+place_row n1 {nl13 right 0.35}
 place_row p1 {pb1 right}
 place_row p2 {pxm right}
 place_row n2 {ntail centre}
