@@ -67,7 +67,8 @@ proc device {name type body gate drains args} {
     set dev($name) [dict create body $body gate $gate drains $drains \
         sd [lsort -real -index 0 $sd] pads [lsort -real -index 0 $pads] \
         w [expr {($fx1 - $fx0) / 200.0}] h [expr {($fy1 - $fy0) / 200.0}] \
-        rx [expr {([lindex $real 0] - $ox) / 200.0}] ry [expr {([lindex $real 1] + 4000) / 200.0}]]
+        rx [expr {([lindex $real 0] - $ox) / 200.0}] ry [expr {([lindex $real 1] + 4000) / 200.0}] \
+        rt [expr {([lindex $real 3] + 4000) / 200.0 - ($fy1 - $fy0) / 200.0}]]
 }
 
 proc nmos {name gate drains w l {nf 1}} {
@@ -121,40 +122,15 @@ pmos poff pdb {ib_pre vdda} 0.42 0.15
 pmos ppd pda {pdb vdda} 0.42 0.15
 set row(p1) {pdl pa1 pb1 pb2 pa2 pdr 1.0 pt1 pbias pt2 1.0 poff ppd}
 
-# auto-zero switches, strongarm and sr latch: nmos
+# auto-zero switches
 nlvt nzp aza {lp vlcm} 1 0.15
 nlvt nzn aza {vlcm ln} 1 0.15
-nmos nxp yp {ym dm} 1 0.3
-nmos ninp lp {dm tl dm tl dm} 4 0.5 4
-nmos ntail clka {tl vssa} 3 0.15
-nmos ninn ln {dp tl dp tl dp} 4 0.5 4
-nmos nxn ym {dp yp} 1 0.3
-nmos nbm ym {sm vssa} 0.84 0.15
-nmos nbp yp {vssa sp} 0.84 0.15
-nmos nsq1 sp {q vssa} 0.84 0.15
-nmos nsq2 qb {vssa q} 0.84 0.15
-nmos nsb1 sm {qb vssa} 0.84 0.15
-nmos nsb2 q {vssa qb} 0.84 0.15
-
-# the same, pmos
 plvt pzp azab {lp vlcm} 1 0.35
 plvt pzn azab {vlcm ln} 1 0.35
-pmos ppm clka {dm vdda} 0.5 0.15
-pmos pcm clka {ym vdda} 0.5 0.15
-pmos pxm yp {ym vdda} 1 0.3
-pmos pxp ym {vdda yp} 1 0.3
-pmos pcp clka {vdda yp} 0.5 0.15
-pmos ppp clka {vdda dp} 0.5 0.15
-pmos pbm ym {sm vdda} 0.84 0.15
-pmos pbp yp {vdda sp} 0.84 0.15
-pmos psq1 sp {sq vdda} 1.68 0.15
-pmos psq2 qb {q sq} 1.68 0.15
-pmos psb1 sm {vdda sb} 1.68 0.15
-pmos psb2 q {sb qb} 1.68 0.15
 
-# level shifters in columns: vdda pmos below, nmos on the one substrate (vssa) above, vddd pmos on top;
-# vssd reaches nmos sources only
-foreach {s in} {pd pd az az ck clkc} {
+# power-down and auto-zero level shifters in columns: vdda pmos below, nmos on the one substrate (vssa)
+# above, vddd pmos on top; vssd reaches nmos sources only
+foreach {s in} {pd pd az az} {
     pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.84 0.15
     pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.84 0.15
     nmos ${s}_n1 $in [list ${s}_inb vssd] 0.84 0.15
@@ -166,29 +142,66 @@ pmos pd_p4 pd_xb {pda vdda} 1.68 0.15
 pmos pd_p5 pd_x {vdda pdab} 1.68 0.15
 pmos az_p4 az_xb {aza vdda} 1.68 0.15
 pmos az_p5 az_x {vdda azab} 1.68 0.15
-pmos ck_p4 ck_xb {clka vdda} 1.68 0.15
-pmos ck_p5 ck_x {vdda clkab} 1.68 0.15
 nmos pd_n4 pd_xb {pda vssa} 0.84 0.15
 nmos pd_n5 pd_x {vssa pdab} 0.84 0.15
 nmos az_n4 az_xb {aza vssa} 0.84 0.15
 nmos az_n5 az_x {vssa azab} 0.84 0.15
-nmos ck_n4 ck_xb {clka vssa} 0.84 0.15
-nmos ck_n5 ck_x {vssa clkab} 0.84 0.15
-nmos dn_n2 q {dn_xb vssd} 2 0.15
+
+set row(n2) {nzp 4.0 nzn}
+set row(p2) {pzp 4.0 pzn 2.0 pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5}
+set row(n3) {@pd_p2 pd_n2 pd_n3 pd_n4 pd_n5 pd_n1 @az_p2 az_n2 az_n3 az_n4 az_n5 az_n1}
+set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1}
+
+# latch: the strongarm, its buffers and the sr latch mirrored about x = 0, the clock's up-shifter
+# on the left and the output down-shifter on the right; every nmos pin rises into the one channel
+# above the nmos row, and the pmos row is drawn upside down so that its pins come down into it
+nmos ck_n2 clkc {ck_xb vssa} 2 0.15
+nmos ck_n3 ck_inb {vssa ck_x} 2 0.15
+nmos ck_n5 ck_x {clkab vssa} 0.84 0.15
+nmos ck_n4 ck_xb {vssa clka} 0.84 0.15
+nmos nsb2 q {vssa qb} 0.84 0.15
+nmos nsb1 sm {qb vssa} 0.84 0.15
+nmos nbm ym {vssa sm} 0.84 0.15
+nmos nxp yp {ym dm} 1 0.3
+nmos ninp lp {dm tl dm tl dm} 4 0.5 4
+nmos ntail clka {tl vssa} 3 0.15
+nmos ninn ln {dp tl dp tl dp} 4 0.5 4
+nmos nxn ym {dp yp} 1 0.3
+nmos nbp yp {sp vssa} 0.84 0.15
+nmos nsq1 sp {vssa q} 0.84 0.15
+nmos nsq2 qb {q vssa} 0.84 0.15
 nmos dn_n3 qb {vssd dn_x} 2 0.15
+nmos dn_n2 q {dn_xb vssd} 2 0.15
 nmos dn_n4 dn_xb {cmp vssd} 0.84 0.15
 nmos dn_n5 dn_x {vssd dn_xd} 0.84 0.15
-pmos dn_p2 dn_x {dn_xb vddd} 0.84 0.15 1 vddd
+nmos ck_n1 clkc {ck_inb vssd} 0.84 0.15
+
+pmos ck_p2 ck_x {ck_xb vdda} 0.84 0.15
+pmos ck_p3 ck_xb {vdda ck_x} 0.84 0.15
+pmos ck_p5 ck_x {clkab vdda} 1.68 0.15
+pmos ck_p4 ck_xb {vdda clka} 1.68 0.15
+pmos psb2 q {qb sb} 1.68 0.15
+pmos psb1 sm {sb vdda} 1.68 0.15
+pmos pbm ym {vdda sm} 0.84 0.15
+pmos ppm clka {vdda dm} 0.5 0.15
+pmos pcm clka {vdda ym} 0.5 0.15
+pmos pxm yp {ym vdda} 1 0.3
+pmos pxp ym {vdda yp} 1 0.3
+pmos pcp clka {yp vdda} 0.5 0.15
+pmos ppp clka {dp vdda} 0.5 0.15
+pmos pbp yp {sp vdda} 0.84 0.15
+pmos psq1 sp {vdda sq} 1.68 0.15
+pmos psq2 qb {sq q} 1.68 0.15
 pmos dn_p3 dn_xb {vddd dn_x} 0.84 0.15 1 vddd
+pmos dn_p2 dn_x {dn_xb vddd} 0.84 0.15 1 vddd
 pmos dn_p4 dn_xb {cmp vddd} 1.68 0.15 1 vddd
 pmos dn_p5 dn_x {vddd dn_xd} 1.68 0.15 1 vddd
+pmos ck_p1 clkc {ck_inb vddd} 0.84 0.15 1 vddd
 
-set row(p2) {pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5 1.0 pbm pzp 1.2
-             ppm pcm pxm pxp pcp ppp 1.2 pzn pbp 1.0 ck_p2 ck_p3 ck_p4 ck_p5 1.0 psq1 psq2 psb1 psb2}
-set row(n2) {nbm nzp 0.6 nxp ninp ntail ninn nxn 0.6 nzn nbp @psq1 0.8 nsq1 nsq2 nsb1 nsb2}
-set row(n3) {@pd_p2 pd_n2 pd_n3 pd_n4 pd_n5 pd_n1 @az_p2 az_n2 az_n3 az_n4 az_n5 az_n1
-             @ck_p2 ck_n2 ck_n3 ck_n4 ck_n5 ck_n1 @psq1 dn_n2 dn_n3 dn_n4 dn_n5}
-set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1 @ck_n1 ck_p1 @dn_n2 dn_p2 dn_p3 dn_p4 dn_p5}
+set row(ln) {ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp ntail ninn 1.0 nxn 0.6
+             nbp nsq1 nsq2 1.0 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5 0.6 ck_n1}
+set row(lp) {ck_p2 ck_p3 0.6 ck_p5 ck_p4 3.53 psb2 psb1 pbm ppm pcm pxm pxp pcp ppp pbp psq1 psq2
+             3.53 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5 0.6 ck_p1}
 
 # x of each cell in its row, shifted so that the row's axis of symmetry is at x = 0;
 # @name starts the next cell at the x of a cell in a row placed before
@@ -232,10 +245,12 @@ proc place_row {r {axis ""}} {
 # the loads sit 0.35 um off the axis, so that their gate stubs clear the pair's drain stubs
 place_row n1 {nl13 right 0.35}
 place_row p1 {pb1 right}
-place_row p2 {pxm right}
-place_row n2 {ntail centre}
+place_row p2 {pzp right -2.0}
+place_row n2 {nzp right -2.0}
 place_row n3
 place_row p3
+place_row ln {ntail centre}
+place_row lp {pxm right}
 
 # rows from the bottom; channels c lie below row c, and one more above the last
 set rows {n1 p1 cap n2 p2 n3 p3}
@@ -273,6 +288,16 @@ foreach {name lead} $capleads {
     lassign $lead x bottom top
     term 2 $bottom $x above cap 5.55 m2
     term 3 $top $x below cap 16.8 m2
+}
+
+# lp, ln and vssd climb to the top channel, where the latch takes them up
+proc gapx {left} {
+    global xat dev
+    expr {$xat($left) + [dict get $dev($left) w] + 0.5}
+}
+set linkx [dict create lp [gapx nxp] ln [expr {-[gapx nxp]}] vssd [expr {$xat(ck_n1) + [dict get $dev(ck_n1) w] + 0.6}]]
+dict for {net x} $linkx {
+    term 7 $net $x above top 0 riser
 }
 
 # extent of the drawn rows
@@ -316,6 +341,11 @@ proc places {r} {
     set out $edges
     for {set k 1} {$k <= 30} {incr k} {
         lappend out [expr {$x0 - 0.7 * $k}] [expr {$x1 + 0.7 * $k}]
+    }
+    # a grid about the axis outside the row, so that a pair can rise past a row that sits off the axis
+    for {set k -60} {$k <= 60} {incr k} {
+        set x [expr {0.7 * $k}]
+        if {$x < $x0 - 0.65 || $x > $x1 + 0.65} { lappend out $x }
     }
     return $out
 }
@@ -612,6 +642,7 @@ for {set c 0} {$c < $nchan} {incr c} {
     }
     set y [expr {$y + $rowh($r)}]
 }
+set rowy(top) $y
 proc tracky {c net} {
     global chan track
     expr {$chan($c) + 1.0 + 0.35 * [dict get $track $c $net]}
@@ -738,6 +769,248 @@ dict for {c nets} $trackspan {
     }
 }
 
+# latch rows above the top channel: nmos bottom-aligned, pmos upside down and top-aligned,
+# one channel between them
+proc rowmax {r key} {
+    global row dev
+    set m 0.0
+    foreach name $row($r) {
+        if {[info exists dev($name)]} { set m [expr {max($m, [dict get $dev($name) $key])}] }
+    }
+    return $m
+}
+set rowy(ln) [expr {$rowy(top) + 0.3}]
+set bchan [expr {$rowy(ln) + [rowmax ln h]}]
+set btracks 16
+set ytop [expr {$bchan + 2.0 + 0.35 * ($btracks - 1) + [rowmax lp h]}]
+
+foreach name $row(ln) {
+    if {![info exists dev($name)]} continue
+    set d $dev($name)
+    select cell $name
+    move to [um [expr {$xat($name) + [dict get $d rx]}]] [um [expr {$rowy(ln) + [dict get $d ry]}]]
+}
+foreach name $row(lp) {
+    if {![info exists dev($name)]} continue
+    set d $dev($name)
+    select cell $name
+    upsidedown
+    move to [um [expr {$xat($name) + [dict get $d rx]}]] [um [expr {$ytop - [dict get $d h] - [dict get $d rt]}]]
+}
+select clear
+
+# pins of the latch rows: net, x of the vertical into the channel, and its drawing
+# a two-strip cell takes each strip out to its own edge, clear of the gate's via in the middle
+set lpins {}
+foreach r {ln lp} {
+    foreach name $row($r) {
+        if {![info exists dev($name)]} continue
+        set d $dev($name)
+        set x0 $xat($name)
+        set h [dict get $d h]
+        set pads [dict get $d pads]
+        set n [llength $pads]
+        set pad [lindex $pads [expr {$x0 + [dict get $d w] / 2 < 0 ? $n / 2 : ($n - 1) / 2}]]
+        set px [expr {$x0 + [lindex $pad 0]}]
+        if {$r eq "ln"} {
+            set py [expr {$rowy(ln) + [lindex $pad 1] + 0.16}]
+        } else {
+            set py [expr {$ytop - [lindex $pad 1] - 0.16}]
+        }
+        lappend lpins [list [dict get $d gate] $px $px $py $r]
+        set strips [dict get $d sd]
+        set k 0
+        foreach strip $strips net [dict get $d drains] {
+            set sx [expr {$x0 + [lindex $strip 0]}]
+            set mid [expr {([lindex $strip 1] + [lindex $strip 2]) / 2}]
+            set sy [expr {$r eq "ln" ? $rowy(ln) + $mid : $ytop - $mid}]
+            if {$net ne [dict get $d body]} {
+                if {[llength $strips] == 2} {
+                    set vx [expr {$k == 0 ? $x0 : $x0 + [dict get $d w]}]
+                } else {
+                    set vx $sx
+                }
+                lappend lpins [list $net $sx $vx $sy $r]
+            }
+            incr k
+        }
+    }
+}
+dict for {net x} $linkx {
+    if {$net ne "vssd"} { lappend lpins [list $net $x $x [tracky 7 $net] link] }
+}
+if {[info exists ::env(CMP_PINS)]} {
+    foreach p [lsort -real -index 2 $lpins] { puts "pin [format {%-8s %7.2f %s} [lindex $p 0] [lindex $p 2] [lindex $p 4]]" }
+}
+
+# tracks of the latch channel, counted from the nmos row up; ym and yp lie on one layer with clka
+# between them, and every pair has one track or mirrored spans; a net with one column has no track
+set btrack {
+    clkc 0  ck_inb 1  lp 2  ln 2  ck_x 2  ck_xb 3  vssd 3  tl 4  sm 5  sp 5  dm 6  dp 6
+    ym 8  clka 9  yp 10  qb 11  q 13  dn_xb 14  dn_x 15
+}
+# clka's track runs as far right as left, so that it couples into ym and yp alike
+set bspan {clka {-14.66 14.66}}
+proc btracky {net} {
+    global bchan btrack
+    expr {$bchan + 1.0 + 0.35 * [dict get $btrack $net]}
+}
+proc btracklayer {net} {
+    global btrack
+    expr {[dict get $btrack $net] % 2 ? "metal3" : "metal1"}
+}
+
+# a net whose pins all lie in one row is joined by its jogs inside the row
+proc onerow {net} {
+    global lpins
+    set rows {}
+    foreach p $lpins { if {[lindex $p 0] eq $net} { lappend rows [lindex $p 4] } }
+    expr {[llength [lsort -unique $rows]] == 1}
+}
+
+# stubs closer than a via's width must reach tracks two apart, and the one from above the higher
+foreach p1 $lpins {
+    lassign $p1 n1 - x1 - r1
+    foreach p2 $lpins {
+        lassign $p2 n2 - x2 - r2
+        if {$n1 eq $n2 || abs($x1 - $x2) >= 0.42} continue
+        if {![dict exists $btrack $n1] || ![dict exists $btrack $n2]} {
+            if {[onerow $n1] || [onerow $n2]} continue
+            puts stderr "cmp_core: $n1 and $n2 meet at x [format %.2f $x1] on a single column"
+            continue
+        }
+        set k1 [dict get $btrack $n1]
+        set k2 [dict get $btrack $n2]
+        if {($r1 eq "lp") != ($r2 eq "lp")} {
+            if {$r1 ne "lp" && $k2 < $k1 + 2} { puts stderr "cmp_core: $n2 from above must lie two tracks over $n1 at x [format %.2f $x1]" }
+        } elseif {abs($k1 - $k2) < 2} {
+            puts stderr "cmp_core: $n1 and $n2 need tracks two apart at x [format %.2f $x1]"
+        }
+    }
+}
+
+# stubs from each pin to its track: via on the strip or gate, a jog to the cell edge, then met2
+set columns [dict create]
+foreach p $lpins {
+    lassign $p net sx vx sy r
+    dict lappend columns $net $vx
+}
+foreach p $lpins {
+    lassign $p net sx vx sy r
+    if {$r ne "link"} {
+        via1 $sx $sy
+        if {abs($vx - $sx) > 0.001} { rect metal2 $sx [expr {$sy - 0.1}] $vx [expr {$sy + 0.1}] }
+    }
+    set xs [lsort -unique -real [dict get $columns $net]]
+    if {![dict exists $btrack $net]} {
+        # one column: the pins of both rows meet on one vertical
+        if {[onerow $net]} continue
+        set ys {}
+        foreach q $lpins { if {[lindex $q 0] eq $net} { lappend ys [lindex $q 3] } }
+        rect metal2 [expr {$vx - 0.1}] [tcl::mathfunc::min {*}$ys] [expr {$vx + 0.1}] [tcl::mathfunc::max {*}$ys]
+        continue
+    }
+    set ty [btracky $net]
+    rect metal2 [expr {$vx - 0.1}] [expr {min($sy, $ty)}] [expr {$vx + 0.1}] [expr {max($sy, $ty)}]
+}
+dict lappend columns vssd [dict get $linkx vssd]
+dict for {net xs} $columns {
+    if {![dict exists $btrack $net]} continue
+    set xs [lsort -unique -real $xs]
+    set ty [btracky $net]
+    set layer [btracklayer $net]
+    foreach x $xs { landing $layer $x $ty }
+    # pads of one net closer than their spacing are filled between
+    foreach a [lrange $xs 0 end-1] b [lrange $xs 1 end] {
+        if {$b - $a >= 0.8} continue
+        if {$layer eq "metal3"} {
+            rect metal2 [expr {$a - 0.14}] [expr {$ty - 0.185}] [expr {$b + 0.14}] [expr {$ty + 0.185}]
+        } else {
+            rect metal2 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
+            rect metal1 [expr {$a - 0.13}] [expr {$ty - 0.16}] [expr {$b + 0.13}] [expr {$ty + 0.16}]
+        }
+    }
+    set a [lindex $xs 0]
+    set b [lindex $xs end]
+    if {[dict exists $bspan $net]} { lassign [dict get $bspan $net] a b }
+    if {$layer eq "metal3"} {
+        rect metal3 [expr {$a - 0.165}] [expr {$ty - 0.165}] [expr {$b + 0.165}] [expr {$ty + 0.165}]
+    } else {
+        rect metal1 [expr {$a - 0.13}] [expr {$ty - 0.115}] [expr {$b + 0.13}] [expr {$ty + 0.115}]
+    }
+}
+
+# vssd rises from the top channel beside the row's right end
+set x [dict get $linkx vssd]
+rect metal2 [expr {$x - 0.15}] [tracky 7 vssd] [expr {$x + 0.15}] [btracky vssd]
+
+# nmos row: rails as in the rows below
+set y0 $rowy(ln)
+set x0 $xat([lindex $row(ln) 0])
+set last [lindex $row(ln) end]
+set x1 [expr {$xat($last) + [dict get $dev($last) w]}]
+foreach name $row(ln) {
+    if {![info exists dev($name)]} continue
+    set d $dev($name)
+    foreach strip [dict get $d sd] net [dict get $d drains] {
+        if {$net ne "vssa"} continue
+        lassign $strip sx sy0 sy1 cx0 cx1
+        rect metal1 [expr {$xat($name) + $cx0 - 0.03}] [expr {$y0 + 0.1}] [expr {$xat($name) + $cx1 + 0.03}] [expr {$y0 + $sy0 + 0.01}]
+    }
+    set pads [dict get $d pads]
+    if {[llength $pads] > 1} {
+        rect metal1 [expr {$xat($name) + [lindex $pads 0 3]}] [expr {$y0 + [lindex $pads 0 1]}] \
+            [expr {$xat($name) + [lindex $pads end 4]}] [expr {$y0 + [lindex $pads 0 2]}]
+    }
+}
+set sx [dict get $spinex vssa]
+rect metal1 [expr {$sx - 0.16}] [expr {$y0 - 0.115}] $x1 [expr {$y0 + 0.115}]
+via1 $sx $y0
+dict lappend spiney vssa $y0
+
+# pmos row upside down: rails on the top rings, a well for each supply
+set groups {}
+foreach name $row(lp) {
+    if {![info exists dev($name)]} continue
+    set d $dev($name)
+    set body [dict get $d body]
+    set x0 $xat($name)
+    set x1 [expr {$x0 + [dict get $d w]}]
+    if {[llength $groups] && [lindex $groups end 0] eq $body} {
+        lset groups end 2 $x1
+        lset groups end 3 [expr {max([lindex $groups end 3], [dict get $d h])}]
+    } else {
+        lappend groups [list $body $x0 $x1 [dict get $d h]]
+    }
+    foreach strip [dict get $d sd] net [dict get $d drains] {
+        if {$net ne $body} continue
+        lassign $strip sx sy0 sy1 cx0 cx1
+        rect metal1 [expr {$x0 + $cx0 - 0.03}] [expr {$ytop - $sy0 - 0.01}] [expr {$x0 + $cx1 + 0.03}] [expr {$ytop - 0.1}]
+    }
+}
+foreach g $groups {
+    lassign $g body x0 x1 h
+    rect nwell [expr {$x0 - 0.4}] [expr {$ytop - $h - 0.4}] [expr {$x1 + 0.4}] [expr {$ytop + 0.4}]
+    if {$body eq "vdda"} {
+        set sx [dict get $spinex vdda]
+        via1 $sx $ytop
+        dict lappend spiney vdda $ytop
+        set x0 [expr {$sx - 0.16}]
+    } else {
+        set vdddx $x1
+    }
+    rect metal1 $x0 [expr {$ytop - 0.115}] $x1 [expr {$ytop + 0.115}]
+}
+
+# vddd down the right side to the rail of the top row below
+set x [expr {max($vdddx, [dict get $linkx vssd]) + 1.2}]
+lassign [dict get $railat vddd] rx ry
+rect metal1 [expr {$vdddx - 0.1}] [expr {$ytop - 0.115}] [expr {$x + 0.13}] [expr {$ytop + 0.115}]
+via1 $x $ytop
+rect metal2 [expr {$x - 0.15}] $ry [expr {$x + 0.15}] $ytop
+via1 $x $ry
+rect metal1 $rx [expr {$ry - 0.115}] [expr {$x + 0.13}] [expr {$ry + 0.115}]
+
 # coupling capacitors side by side in a ring of dummies; every dummy has its plates shorted
 # and the ring is tied to vssa, so the two working caps see the same edges
 set cx $capshift
@@ -813,12 +1086,19 @@ proc pin {net} {
     box [um $x] [um $y] [um $x] [um $y]
     label $net c $layer
 }
-foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az clkc pd pda cmp op on lp ln} {
+foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az pd pda op on lp ln} {
     pin $net
 }
+set x [lindex [dict get $columns clkc] 0]
+box [um $x] [um [btracky clkc]] [um $x] [um [btracky clkc]]
+label clkc c metal1
+set x [lindex [dict get $columns cmp] 0]
+box [um $x] [um [expr {$bchan + 1.0}]] [um $x] [um [expr {$bchan + 1.0}]]
+label cmp c metal2
 
 select top cell
 lassign [box values] x0 y0 x1 y1
+puts "cmp_core: latch rows [format %.2f $rowy(ln)] [format %.2f $bchan] [format %.2f $ytop]"
 puts "cmp_core: [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
 writeall force
 gds write cmp_core.gds
