@@ -781,7 +781,7 @@ proc rowmax {r key} {
 }
 set rowy(ln) [expr {$rowy(top) + 0.3}]
 set bchan [expr {$rowy(ln) + [rowmax ln h]}]
-set btracks 16
+set btracks 15
 set ytop [expr {$bchan + 2.0 + 0.35 * ($btracks - 1) + [rowmax lp h]}]
 
 foreach name $row(ln) {
@@ -822,8 +822,9 @@ foreach r {ln lp} {
         set k 0
         foreach strip $strips net [dict get $d drains] {
             set sx [expr {$x0 + [lindex $strip 0]}]
-            set mid [expr {([lindex $strip 1] + [lindex $strip 2]) / 2}]
-            set sy [expr {$r eq "ln" ? $rowy(ln) + $mid : $ytop - $mid}]
+            # the via sits at the strip's end nearest the channel, which keeps the stubs off the fingers
+            set end [expr {[lindex $strip 2] - 0.22}]
+            set sy [expr {$r eq "ln" ? $rowy(ln) + $end : $ytop - $end}]
             if {$net ne [dict get $d body]} {
                 if {[llength $strips] == 2} {
                     set vx [expr {$k == 0 ? $x0 : $x0 + [dict get $d w]}]
@@ -839,15 +840,12 @@ foreach r {ln lp} {
 dict for {net x} $linkx {
     if {$net ne "vssd"} { lappend lpins [list $net $x $x [tracky 7 $net] link] }
 }
-if {[info exists ::env(CMP_PINS)]} {
-    foreach p [lsort -real -index 2 $lpins] { puts "pin [format {%-8s %7.2f %s} [lindex $p 0] [lindex $p 2] [lindex $p 4]]" }
-}
 
 # tracks of the latch channel, counted from the nmos row up; ym and yp lie on one layer with clka
 # between them, and every pair has one track or mirrored spans; a net with one column has no track
 set btrack {
-    clkc 0  ck_inb 1  lp 2  ln 2  ck_x 2  ck_xb 3  vssd 3  tl 4  sm 5  sp 5  dm 6  dp 6
-    ym 8  clka 9  yp 10  qb 11  q 13  dn_xb 14  dn_x 15
+    lp 0  ln 0  vssd 0  clkc 1  tl 2  ck_inb 3  dm 4  dp 4  ck_x 4  sm 5  sp 5  ck_xb 5
+    ym 6  clka 7  yp 8  qb 9  dn_xb 11  q 12  dn_x 14
 }
 # clka's track runs as far right as left, so that it couples into ym and yp alike
 set bspan {clka {-14.66 14.66}}
@@ -1091,14 +1089,13 @@ foreach net {vdda vssa vddd vssd inp inn ib_pre vlcm az pd pda op on lp ln} {
 }
 set x [lindex [dict get $columns clkc] 0]
 box [um $x] [um [btracky clkc]] [um $x] [um [btracky clkc]]
-label clkc c metal1
+label clkc c [btracklayer clkc]
 set x [lindex [dict get $columns cmp] 0]
 box [um $x] [um [expr {$bchan + 1.0}]] [um $x] [um [expr {$bchan + 1.0}]]
 label cmp c metal2
 
 select top cell
 lassign [box values] x0 y0 x1 y1
-puts "cmp_core: latch rows [format %.2f $rowy(ln)] [format %.2f $bchan] [format %.2f $ytop]"
 puts "cmp_core: [format %.2f [expr {($x1 - $x0) / 200.0}]] x [format %.2f [expr {($y1 - $y0) / 200.0}]] um"
 writeall force
 gds write cmp_core.gds
