@@ -155,6 +155,7 @@ set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1}
 # latch: the strongarm, its buffers and the sr latch mirrored about x = 0, the clock's up-shifter
 # on the left and the output down-shifter on the right; every nmos pin rises into the one channel
 # above the nmos row, and the pmos row is drawn upside down so that its pins come down into it
+nmos ck_n1 clkc {ck_inb vssd} 0.84 0.15
 nmos ck_n2 clkc {ck_xb vssa} 2 0.15
 nmos ck_n3 ck_inb {vssa ck_x} 2 0.15
 nmos ck_n5 ck_x {clkab vssa} 0.84 0.15
@@ -174,8 +175,8 @@ nmos dn_n3 qb {vssd dn_x} 2 0.15
 nmos dn_n2 q {dn_xb vssd} 2 0.15
 nmos dn_n4 dn_xb {cmp vssd} 0.84 0.15
 nmos dn_n5 dn_x {vssd dn_xd} 0.84 0.15
-nmos ck_n1 clkc {ck_inb vssd} 0.84 0.15
 
+pmos ck_p1 clkc {ck_inb vddd} 0.84 0.15 1 vddd
 pmos ck_p2 ck_x {ck_xb vdda} 0.84 0.15
 pmos ck_p3 ck_xb {vdda ck_x} 0.84 0.15
 pmos ck_p5 ck_x {clkab vdda} 1.68 0.15
@@ -196,12 +197,11 @@ pmos dn_p3 dn_xb {vddd dn_x} 0.84 0.15 1 vddd
 pmos dn_p2 dn_x {dn_xb vddd} 0.84 0.15 1 vddd
 pmos dn_p4 dn_xb {cmp vddd} 1.68 0.15 1 vddd
 pmos dn_p5 dn_x {vddd dn_xd} 1.68 0.15 1 vddd
-pmos ck_p1 clkc {ck_inb vddd} 0.84 0.15 1 vddd
 
-set row(ln) {ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp ntail ninn 1.0 nxn 0.6
-             nbp nsq1 nsq2 1.0 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5 0.6 ck_n1}
-set row(lp) {ck_p2 ck_p3 0.6 ck_p5 ck_p4 3.53 psb2 psb1 pbm ppm pcm pxm pxp pcp ppp pbp psq1 psq2
-             3.53 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5 0.6 ck_p1}
+set row(ln) {ck_n1 2.2 ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp ntail ninn 1.0 nxn 0.6
+             nbp nsq1 nsq2 1.0 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5}
+set row(lp) {ck_p1 2.2 ck_p2 ck_p3 0.6 ck_p5 ck_p4 3.53 psb2 psb1 pbm ppm pcm pxm pxp pcp ppp pbp psq1 psq2
+             3.53 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5}
 
 # x of each cell in its row, shifted so that the row's axis of symmetry is at x = 0;
 # @name starts the next cell at the x of a cell in a row placed before
@@ -290,13 +290,14 @@ foreach {name lead} $capleads {
     term 3 $top $x below cap 16.8 m2
 }
 
-# lp, ln and vssd climb to the top channel, where the latch takes them up
+# lp, ln and vssd climb to the top channel, where the latch takes them up; vssd at both ends
 proc gapx {left} {
     global xat dev
     expr {$xat($left) + [dict get $dev($left) w] + 0.5}
 }
-set linkx [dict create lp [gapx nxp] ln [expr {-[gapx nxp]}] vssd [expr {$xat(ck_n1) + [dict get $dev(ck_n1) w] + 0.6}]]
-dict for {net x} $linkx {
+set links [list lp [gapx nxp] ln [expr {-[gapx nxp]}] vssd [expr {$xat(ck_n1) + [dict get $dev(ck_n1) w] + 1.1}] \
+    vssd [expr {$xat(dn_n5) + [dict get $dev(dn_n5) w] + 0.6}]]
+foreach {net x} $links {
     term 7 $net $x above top 0 riser
 }
 
@@ -362,8 +363,8 @@ foreach r $rows { set taken($r) {} }
 
 # the two halves of the comparator: each pair is drawn mirrored about x = 0, and the nets
 # that reach both halves run out symmetric, so that neither half sees more coupling
-set pairs {lp ln dm dp ym yp}
-set centred {clka tl vlcm aza azab}
+set pairs {lp ln}
+set centred {vlcm aza azab}
 proc partner {net} {
     global pairs
     set i [lsearch -exact $pairs $net]
@@ -781,7 +782,7 @@ proc rowmax {r key} {
 }
 set rowy(ln) [expr {$rowy(top) + 0.3}]
 set bchan [expr {$rowy(ln) + [rowmax ln h]}]
-set btracks 15
+set btracks 14
 set ytop [expr {$bchan + 2.0 + 0.35 * ($btracks - 1) + [rowmax lp h]}]
 
 foreach name $row(ln) {
@@ -807,7 +808,6 @@ foreach r {ln lp} {
         if {![info exists dev($name)]} continue
         set d $dev($name)
         set x0 $xat($name)
-        set h [dict get $d h]
         set pads [dict get $d pads]
         set n [llength $pads]
         set pad [lindex $pads [expr {$x0 + [dict get $d w] / 2 < 0 ? $n / 2 : ($n - 1) / 2}]]
@@ -837,15 +837,15 @@ foreach r {ln lp} {
         }
     }
 }
-dict for {net x} $linkx {
+foreach {net x} $links {
     if {$net ne "vssd"} { lappend lpins [list $net $x $x [tracky 7 $net] link] }
 }
 
 # tracks of the latch channel, counted from the nmos row up; ym and yp lie on one layer with clka
 # between them, and every pair has one track or mirrored spans; a net with one column has no track
 set btrack {
-    lp 0  ln 0  vssd 0  clkc 1  tl 2  ck_inb 3  dm 4  dp 4  ck_x 4  sm 5  sp 5  ck_xb 5
-    ym 6  clka 7  yp 8  qb 9  dn_xb 11  q 12  dn_x 14
+    lp 0  ln 0  clkc 0  ck_inb 1  tl 2  ck_x 2  sm 2  sp 2  ck_xb 3  dm 4  dp 4  vssd 4
+    qb 5  ym 6  dn_xb 7  clka 8  yp 10  q 11  dn_x 13
 }
 # clka's track runs as far right as left, so that it couples into ym and yp alike
 set bspan {clka {-14.66 14.66}}
@@ -911,10 +911,23 @@ foreach p $lpins {
     set ty [btracky $net]
     rect metal2 [expr {$vx - 0.1}] [expr {min($sy, $ty)}] [expr {$vx + 0.1}] [expr {max($sy, $ty)}]
 }
-dict lappend columns vssd [dict get $linkx vssd]
+foreach {net x} $links {
+    if {$net eq "vssd"} { dict lappend columns vssd $x }
+}
+set segments {}
 dict for {net xs} $columns {
     if {![dict exists $btrack $net]} continue
     set xs [lsort -unique -real $xs]
+    if {$net eq "vssd"} {
+        # vssd joins its two ends through the top channel, not across the latch
+        set cut [lsearch -exact -real $xs [lindex $links 5]]
+        lappend segments [list $net [lrange $xs 0 $cut]] [list $net [lrange $xs [expr {$cut + 1}] end]]
+    } else {
+        lappend segments [list $net $xs]
+    }
+}
+foreach segment $segments {
+    lassign $segment net xs
     set ty [btracky $net]
     set layer [btracklayer $net]
     foreach x $xs { landing $layer $x $ty }
@@ -938,9 +951,11 @@ dict for {net xs} $columns {
     }
 }
 
-# vssd rises from the top channel beside the row's right end
-set x [dict get $linkx vssd]
-rect metal2 [expr {$x - 0.15}] [tracky 7 vssd] [expr {$x + 0.15}] [btracky vssd]
+# vssd rises from the top channel beside both ends of the row
+foreach {net x} $links {
+    if {$net ne "vssd"} continue
+    rect metal2 [expr {$x - 0.15}] [tracky 7 vssd] [expr {$x + 0.15}] [btracky vssd]
+}
 
 # nmos row: rails as in the rows below
 set y0 $rowy(ln)
@@ -968,6 +983,7 @@ dict lappend spiney vssa $y0
 
 # pmos row upside down: rails on the top rings, a well for each supply
 set groups {}
+set vdddgroups {}
 foreach name $row(lp) {
     if {![info exists dev($name)]} continue
     set d $dev($name)
@@ -989,21 +1005,32 @@ foreach name $row(lp) {
 foreach g $groups {
     lassign $g body x0 x1 h
     rect nwell [expr {$x0 - 0.4}] [expr {$ytop - $h - 0.4}] [expr {$x1 + 0.4}] [expr {$ytop + 0.4}]
-    if {$body eq "vdda"} {
-        set sx [dict get $spinex vdda]
-        via1 $sx $ytop
-        dict lappend spiney vdda $ytop
-        set x0 [expr {$sx - 0.16}]
-    } else {
-        set vdddx $x1
-    }
     rect metal1 $x0 [expr {$ytop - 0.115}] $x1 [expr {$ytop + 0.115}]
+    if {$body eq "vdda"} {
+        # the vddd well at the left end is passed above
+        set sx [dict get $spinex vdda]
+        set vy [expr {$ytop + 1.0}]
+        rect metal1 [expr {$x0 + 0.2}] $ytop [expr {$x0 + 0.43}] $vy
+        rect metal1 [expr {$sx - 0.16}] [expr {$vy - 0.115}] [expr {$x0 + 0.43}] [expr {$vy + 0.115}]
+        via1 $sx $vy
+        dict lappend spiney vdda $vy
+    } else {
+        lappend vdddgroups [list $x0 $x1]
+    }
 }
 
-# vddd down the right side to the rail of the top row below
-set x [expr {max($vdddx, [dict get $linkx vssd]) + 1.2}]
+# vddd down both sides to the rail of the top row below
 lassign [dict get $railat vddd] rx ry
-rect metal1 [expr {$vdddx - 0.1}] [expr {$ytop - 0.115}] [expr {$x + 0.13}] [expr {$ytop + 0.115}]
+lassign [lindex $vdddgroups 0] a b
+set x [expr {$a - 1.2}]
+rect metal1 [expr {$x - 0.13}] [expr {$ytop - 0.115}] [expr {$a + 0.1}] [expr {$ytop + 0.115}]
+via1 $x $ytop
+rect metal2 [expr {$x - 0.15}] $ry [expr {$x + 0.15}] $ytop
+via1 $x $ry
+rect metal1 [expr {$x - 0.13}] [expr {$ry - 0.115}] $rx [expr {$ry + 0.115}]
+lassign [lindex $vdddgroups end] a b
+set x [expr {max($b, [lindex $links end]) + 1.2}]
+rect metal1 [expr {$b - 0.1}] [expr {$ytop - 0.115}] [expr {$x + 0.13}] [expr {$ytop + 0.115}]
 via1 $x $ytop
 rect metal2 [expr {$x - 0.15}] $ry [expr {$x + 0.15}] $ytop
 via1 $x $ry
