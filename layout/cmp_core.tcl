@@ -85,8 +85,8 @@ proc plvt {name gate drains w l {nf 1}} {
 }
 
 # preamplifier loads: diodes 1, 2 (14 fingers each) and cross-coupled sinks 3, 4 (11 each),
-# two fingers a cell, mirrored about the centre with the halves exchanged; the odd finger
-# of each sink is a one-finger cell beside the axis
+# two fingers a cell, mirrored about the centre with the halves exchanged
+# the odd finger of each sink is a one-finger cell beside the axis
 set loads {1 3 2 4 1 2 3 1 4 2 3 1 5 6 2 4 1 3 2 4 1 2 3 1 4 2}
 set row(n1) {}
 nlvt ndl vssa {vssa vssa} 0.42 0.5
@@ -128,8 +128,8 @@ nlvt nzn aza {vlcm ln} 1 0.15
 plvt pzp azab {lp vlcm} 1 0.35
 plvt pzn azab {vlcm ln} 1 0.35
 
-# power-down and auto-zero level shifters in columns: vdda pmos below, nmos on the one substrate (vssa)
-# above, vddd pmos on top; vssd reaches nmos sources only
+# power-down and auto-zero level shifters in columns, vdda pmos below, nmos on the one substrate (vssa)
+# above and vddd pmos on top, with vssd on nmos sources only
 foreach {s in} {pd pd az az} {
     pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.84 0.15
     pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.84 0.15
@@ -152,9 +152,10 @@ set row(p2) {pzp 4.0 pzn 2.0 pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5
 set row(n3) {@pd_p2 pd_n2 pd_n3 pd_n4 pd_n5 pd_n1 @az_p2 az_n2 az_n3 az_n4 az_n5 az_n1}
 set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1}
 
-# latch: the strongarm, its buffers and the sr latch mirrored about x = 0, the clock's up-shifter
-# on the left and the output down-shifter on the right; every nmos pin rises into the one channel
-# above the nmos row, and the pmos row is drawn upside down so that its pins come down into it
+# latch rows: the strongarm, its buffers and the sr latch mirrored about x = 0, the clock's up-shifter
+# on the left and the output down-shifter on the right
+# every nmos pin rises into the one channel above the nmos row, and the pmos row is drawn upside down
+# so that its pins come down into it
 nmos ck_n1 clkc {ck_inb vssd} 0.84 0.15
 nmos ck_n2 clkc {ck_xb vssa} 2 0.15
 nmos ck_n3 ck_inb {vssa ck_x} 2 0.15
@@ -290,7 +291,7 @@ foreach {name lead} $capleads {
     term 3 $top $x below cap 16.8 m2
 }
 
-# lp, ln and vssd climb to the top channel, where the latch takes them up; vssd at both ends
+# lp, ln and vssd (at both ends) climb to the top channel, where the latch takes them up
 proc gapx {left} {
     global xat dev
     expr {$xat($left) + [dict get $dev($left) w] + 0.5}
@@ -841,8 +842,9 @@ foreach {net x} $links {
     if {$net ne "vssd"} { lappend lpins [list $net $x $x [tracky 7 $net] link] }
 }
 
-# tracks of the latch channel, counted from the nmos row up; ym and yp lie on one layer with clka
-# between them, and every pair has one track or mirrored spans; a net with one column has no track
+# tracks of the latch channel, counted from the nmos row up
+# ym, clka and yp lie on met1 two tracks apart, each pair has one track or mirrored spans,
+# and a net with one column has no track
 set btrack {
     lp 0  ln 0  clkc 0  ck_inb 1  tl 2  ck_x 2  sm 2  sp 2  ck_xb 3  dm 4  dp 4  vssd 4
     qb 5  ym 6  dn_xb 7  clka 8  yp 10  q 11  dn_x 13

@@ -85,7 +85,11 @@ The comparator core's leaves (cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn) a
 
 ## Layout
 
-The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. NMOS and PMOS rows alternate with routing channels, in which horizontal tracks alternate between met1 and met3 and met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The input pair is a common centroid (ABBA, two fingers a cell) with a dummy at each end, the diode loads and cross-coupled sinks are interleaved and mirrored with the halves exchanged, and the two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa. Each top plate faces the latch and each bottom plate the preamplifier. The auto-zero switches, the StrongARM and its buffers are mirrored about one axis, each pair of the two halves (lp and ln, dm and dp, ym and yp) runs on adjacent tracks with mirrored risers, and the latch clock rises on the axis. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
+The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. The input pair is a common centroid (ABBA, two fingers a cell) with a dummy at each end. The diode loads (14 fingers each) and cross-coupled sinks (11 each) are interleaved and mirrored with the halves exchanged, with the odd finger of each sink in a one-finger cell beside the axis and a dummy at each end. The two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa, each top plate facing the latch and each bottom plate the preamplifier.
+
+The latch path (StrongARM, its buffers, the SR latch, the clock's up-shifter xlsck and the output down-shifter xlsq) is drawn in two rows of its own at the top of the block. The NMOS row faces an upside-down PMOS row across one channel, so every pin of the latch reaches that channel directly and no latch net rises through a row. The StrongARM, its buffers and the SR latch are mirrored about the axis, xlsck sits at the left end and xlsq at the right end, and the PMOS columns of each shifter sit over its NMOS columns. Each latch net has a track written out in the script. ym, clka and yp lie on met1 two tracks apart, and clka's track runs as far right as left, so that it couples into ym and yp alike. The script checks that pins closer than a via's width reach tracks two apart.
+
+The preamplifier, the auto-zero switches and the power-down and auto-zero shifters below the capacitors are still wired by the script's channel router, in which horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. lp and ln rise in mirrored places to the top routed channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
 
 signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). The run of 2026-12-25 (`signoff run signoff/cmp_core.toml`) gave:
 
@@ -93,12 +97,21 @@ signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| cmp_core.area_um2 | 6373 |
-| cmp_core.wiring_fF, all extracted wiring capacitance | 482 |
+| cmp_core.area_um2 | 8220 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 460 |
 | planted slip layout_cc_plates_reversed | caught by LVS |
-| comparator delay at 1 mV, extracted core, limit 4 ns | 3.78 ns at tt, 5.84 ns at ss, 2.61 ns at ff (missed at ss) |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 2.47 ns at tt, 3.70 ns at ss, 1.80 ns at ff |
 
-The delay row is missed at ss because the channel wiring loads each net of the latch, SR latch and level shifters with 8 to 21 fF, where the schematic was sized with 1 to 4 fF. The extracted netlist with its wiring capacitance removed gives 1.48 ns at tt. The extracted core's systematic offset at tt lies between 0.2 and 0.5 mV (the delay deck with ±0.2 mV gives one decision throughout, with ±0.5 mV it follows the input). The row stands in signoff/pending, and the converter still simulates the core's schematic.
+The latch nets carry the following capacitance in the extracted netlist of that run (every capacitor on the net added, devices' own contacts and strips included).
+
+| net | fF | net | fF |
+|---|---|---|---|
+| clka | 11.5 | xlat_sm, xlat_sp | 5.4 |
+| xlat_tl | 9.1 | q, qb | 10.0, 9.5 |
+| xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
+| xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
+
+The delay deck run by hand (ngspice on the extracted netlist of that run, kit corners) with ±0.5 mV in place of ±1 mV follows the input at tt and ss but gives one decision at ff, where the schematic still follows it, and with ±0.3 mV it gives one decision at tt. The drawn core's systematic offset is therefore between 0.3 and 0.5 mV at tt and between 0.5 and 1 mV at ff. The converter still simulates the core's schematic.
 
 ## Pins
 

@@ -47,6 +47,14 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | Delay 4.15, 6.49 and 2.83 ns at tt, ss and ff against the 4 ns row | the channel wiring put 10 to 18 fF on each net of the latch, SR latch and level shifters (clka 26 fF), where the schematic was sized with 1 to 4 fF; with the wiring capacitance removed the extracted core gives 1.48 ns at tt | tracks alternate between met1 and met3 at half the pitch, so the channels and their stubs are about half as tall: 3.78, 5.84 and 2.61 ns, still missed at ss and listed on signoff/pending. Buffers beside the SR latch (3.5 ns at tt) and an SR latch split about the axis each cost the 1 mV decision, at ff or at every corner, through uneven coupling from sm and sp into ym and yp, so neither was kept |
 | LVS shorted op to on once the tracks alternated | two vias of one net within 0.8 um were joined by a met2 strip, which now reached the via pad of a neighbouring net's track 0.35 um away | cuts are joined only within 0.45 um; pads further apart are joined on the track's own layer only |
 | DRC: met2 spacing between via pads on neighbouring tracks | two nets that meet at one x from opposite sides could land on tracks 0.35 um apart | such a pair is moved two tracks apart |
+| With the new sizes (14 and 11 load fingers, latch buffers, SR latch and level shifters twice as wide) the first pass's wiring gave 4.43 ns at ss (ngspice by hand on the extracted netlist, kit ss corner, 1.62 V, -40 C) | the latch path was still spread over four rows and their channels | the latch region was redrawn in two rows of its own, each of its nets on a track written in the script (below) |
+| The router stopped with no place for lp to rise through p3 | once the latch left the router's rows, p3 held only the two shifters right of the axis, and the places beyond a row's ends were counted from its own ends, so none had a mirror image | a grid about the axis is offered outside each row |
+| DRC: 587 errors, the latch cells overlapping the rows below | the latch rows were placed from y, which the stub loop had reused by then | they are placed from the top of the channels, saved as rowy(top) |
+| The clock shifter's x and xb each had to lie above the other in the latch channel | its pmos columns sat 2.6 um right of its nmos columns, so ck_x from below met ck_xb from above at one x and ck_xb from below met ck_x from above at another | the pmos columns sit exactly over the nmos ones, so each drain pair shares one vertical |
+| DRC: met1 and met2 spacing between lp, tl and dm over the input pair | the pair's gate pad lies 0.4 um from the strips beside it, and the three nets landed on adjacent tracks | pins closer than 0.42 um reach tracks two apart, and the script reports any pair that does not |
+| DRC: met3 spacing between two landings of yp 0.5 um apart | the via pads stood 0.015 um above and below the met3 track | met3 tracks are as tall as the pads, and pads of one net closer than 0.8 um are filled between |
+| LVS: the port clkc had no label on a drawn shape | clkc's track moved from met1 to met3 and its label stayed on met1 | the label takes the track's layer |
+| Delay 3.72 ns at ss by hand with ym, clka and yp on adjacent tracks, 3.60 ns with them two tracks apart (same runs as above) | ym and yp coupled 2.7 fF through their tracks, the buffers' sm and sp tracks lay beside them, and qb beside clka | ym, clka and yp on met1 two tracks apart, sm and sp on the lowest free track, q and qb on separate layers: 2.47, 3.70 and 1.80 ns at tt, ss and ff on the extracted core, which meets the row |
 
 ## Control (sar_ctrl)
 
