@@ -111,7 +111,7 @@ The latch nets carry the following capacitance in the extracted netlist of that 
 | xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
 | xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
 
-The delay deck run by hand (ngspice on the extracted netlist of that run, kit corners) with ±0.5 mV in place of ±1 mV follows the input at tt and ss but gives one decision at ff, where the schematic still follows it, and with ±0.3 mV it gives one decision at tt. The drawn core's systematic offset is therefore between 0.3 and 0.5 mV at tt and between 0.5 and 1 mV at ff. The ff figure comes from the auto-zero controls, whose shifter now sits right of the axis. With the couplings of lp and ln to az, aza and azab moved to ground, the same netlist follows ±0.5 mV at ff. The converter still simulates the core's schematic.
+The delay deck run by hand (ngspice on the extracted netlist of that run, kit corners) with ±0.5 mV in place of ±1 mV follows the input at tt and ss but gives one decision at ff, where the schematic still follows it, and with ±0.3 mV it gives one decision at tt. The drawn core's systematic offset is therefore between 0.3 and 0.5 mV at tt and between 0.5 and 1 mV at ff. The ff figure comes from the auto-zero controls: with the couplings of lp and ln to az, aza and azab moved to ground, the same netlist follows ±0.5 mV at ff. The converter still simulates the core's schematic.
 
 ## Pins
 

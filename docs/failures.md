@@ -54,7 +54,7 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | DRC: met1 and met2 spacing between lp, tl and dm over the input pair | the pair's gate pad lies 0.4 um from the strips beside it, and the three nets landed on adjacent tracks | pins closer than 0.42 um reach tracks two apart, and the script reports any pair that does not |
 | DRC: met3 spacing between two landings of yp 0.5 um apart | the via pads stood 0.015 um above and below the met3 track | met3 tracks are as tall as the pads, and pads of one net closer than 0.8 um are filled between |
 | LVS: the port clkc had no label on a drawn shape | clkc's track moved from met1 to met3 and its label stayed on met1 | the label takes the track's layer |
-| At ff the extracted core gives one decision for +0.5 mV and -0.5 mV, where the schematic and the first pass's wiring at the new sizes follow the input (delay deck with ±0.5 mV, ngspice by hand) | the power-down and auto-zero shifters moved right of the axis to free the latch's rows, so az, aza and azab couple 0.37, 0.29 and 0.38 fF into ln but 0, 0.63 and 0.58 fF into lp, and at the end of auto-zero, where az and aza fall and azab rises, ln takes about 0.45 fC more charge than lp at ff; with those couplings moved to ground the same netlist follows ±0.5 mV | not fixed in this pass; the row at 1 mV is met at every corner |
+| At ff the extracted core gives one decision for +0.5 mV and -0.5 mV, where the schematic and the first pass's wiring at the new sizes follow the input (delay deck with ±0.5 mV, ngspice by hand) | the auto-zero controls reach lp and ln unequally: az, aza and azab couple 0.37, 0.29 and 0.38 fF into ln but 0, 0.63 and 0.58 fF into lp, and with those couplings moved to ground the same netlist follows ±0.5 mV at ff | not fixed in this pass. The power-down and auto-zero shifters moved back left of the axis gave one decision at ±0.5 mV at tt as well, so that was not kept. The row at 1 mV is met at every corner |
 | Delay 3.72 ns at ss by hand with ym, clka and yp on adjacent tracks, 3.60 ns with them two tracks apart (same runs as above) | ym and yp coupled 2.7 fF through their tracks, the buffers' sm and sp tracks lay beside them, and qb beside clka | ym, clka and yp on met1 two tracks apart, sm and sp on the lowest free track, q and qb on separate layers: 2.47, 3.70 and 1.80 ns at tt, ss and ff on the extracted core, which meets the row |
 
 ## Control (sar_ctrl)
