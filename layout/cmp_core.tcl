@@ -131,21 +131,21 @@ plvt pzn azab {vlcm ln} 1 0.35
 # power-down and auto-zero level shifters in columns, vdda pmos below, nmos on the one substrate (vssa)
 # above and vddd pmos on top, with vssd on nmos sources only
 foreach {s in} {pd pd az az} {
-    pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.84 0.15
-    pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.84 0.15
-    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.84 0.15
-    nmos ${s}_n2 $in [list ${s}_xb vssa] 2 0.15
-    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 2 0.15
-    pmos ${s}_p1 $in [list ${s}_inb vddd] 0.84 0.15 1 vddd
+    pmos ${s}_p2 ${s}_x [list ${s}_xb vdda] 0.42 0.15
+    pmos ${s}_p3 ${s}_xb [list vdda ${s}_x] 0.42 0.15
+    nmos ${s}_n1 $in [list ${s}_inb vssd] 0.42 0.15
+    nmos ${s}_n2 $in [list ${s}_xb vssa] 1 0.15
+    nmos ${s}_n3 ${s}_inb [list vssa ${s}_x] 1 0.15
+    pmos ${s}_p1 $in [list ${s}_inb vddd] 0.42 0.15 1 vddd
 }
-pmos pd_p4 pd_xb {pda vdda} 1.68 0.15
-pmos pd_p5 pd_x {vdda pdab} 1.68 0.15
-pmos az_p4 az_xb {aza vdda} 1.68 0.15
-pmos az_p5 az_x {vdda azab} 1.68 0.15
-nmos pd_n4 pd_xb {pda vssa} 0.84 0.15
-nmos pd_n5 pd_x {vssa pdab} 0.84 0.15
-nmos az_n4 az_xb {aza vssa} 0.84 0.15
-nmos az_n5 az_x {vssa azab} 0.84 0.15
+pmos pd_p4 pd_xb {pda vdda} 0.84 0.15
+pmos pd_p5 pd_x {vdda pdab} 0.84 0.15
+pmos az_p4 az_xb {aza vdda} 0.84 0.15
+pmos az_p5 az_x {vdda azab} 0.84 0.15
+nmos pd_n4 pd_xb {pda vssa} 0.42 0.15
+nmos pd_n5 pd_x {vssa pdab} 0.42 0.15
+nmos az_n4 az_xb {aza vssa} 0.42 0.15
+nmos az_n5 az_x {vssa azab} 0.42 0.15
 
 set row(n2) {nzp 4.0 nzn}
 set row(p2) {pzp 4.0 pzn 2.0 pd_p2 pd_p3 pd_p4 pd_p5 1.0 az_p2 az_p3 az_p4 az_p5}
@@ -156,11 +156,11 @@ set row(p3) {@pd_n1 pd_p1 @az_n1 az_p1}
 # on the left and the output down-shifter on the right
 # every nmos pin rises into the one channel above the nmos row, and the pmos row is drawn upside down
 # so that its pins come down into it
-nmos ck_n1 clkc {ck_inb vssd} 0.84 0.15
-nmos ck_n2 clkc {ck_xb vssa} 2 0.15
-nmos ck_n3 ck_inb {vssa ck_x} 2 0.15
-nmos ck_n5 ck_x {clkab vssa} 0.84 0.15
-nmos ck_n4 ck_xb {vssa clka} 0.84 0.15
+nmos ck_n1 clkc {ck_inb vssd} 0.42 0.15
+nmos ck_n2 clkc {ck_xb vssa} 1 0.15
+nmos ck_n3 ck_inb {vssa ck_x} 1 0.15
+nmos ck_n5 ck_x {clkab vssa} 0.42 0.15
+nmos ck_n4 ck_xb {vssa clka} 0.42 0.15
 nmos nsb2 q {vssa qb} 0.84 0.15
 nmos nsb1 sm {qb vssa} 0.84 0.15
 nmos nbm ym {vssa sm} 0.84 0.15
@@ -177,11 +177,11 @@ nmos dn_n2 q {dn_xb vssd} 2 0.15
 nmos dn_n4 dn_xb {cmp vssd} 0.84 0.15
 nmos dn_n5 dn_x {vssd dn_xd} 0.84 0.15
 
-pmos ck_p1 clkc {ck_inb vddd} 0.84 0.15 1 vddd
-pmos ck_p2 ck_x {ck_xb vdda} 0.84 0.15
-pmos ck_p3 ck_xb {vdda ck_x} 0.84 0.15
-pmos ck_p5 ck_x {clkab vdda} 1.68 0.15
-pmos ck_p4 ck_xb {vdda clka} 1.68 0.15
+pmos ck_p1 clkc {ck_inb vddd} 0.42 0.15 1 vddd
+pmos ck_p2 ck_x {ck_xb vdda} 0.42 0.15
+pmos ck_p3 ck_xb {vdda ck_x} 0.42 0.15
+pmos ck_p5 ck_x {clkab vdda} 0.84 0.15
+pmos ck_p4 ck_xb {vdda clka} 0.84 0.15
 pmos psb2 q {qb sb} 1.68 0.15
 pmos psb1 sm {sb vdda} 1.68 0.15
 pmos pbm ym {vdda sm} 0.84 0.15
