@@ -50,5 +50,17 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
-| 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml |
+| 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
 | 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the README |
+| 18 | a model fault on the SNDR row reruns 30 model runs | open | aim the model fault at a one-run project row | not built yet (the model) |
+| 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea) |
+
+## Found while drawing the core
+
+| failing case | status | fix | test or run |
+|---|---|---|---|
+| the leaves of cmp_core were typed out as grids of unconnected devices | fixed | cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn drawn wired in xschem; their device table left the generator | netgen against the generated netlists: "Circuits match uniquely" with no property errors for all five (a changed width or mult in a scratch copy did give property errors); cmp_gain and cmp_delay at tt unchanged (gain 5.0037, 1.6532 ns, schematic, 2026-12-25); adc_dc at tt afterwards gave the same six codes |
+| the preamplifier's gain fell to 3.94 at CM 0.2 V at ff, 125 C, VDDA 1.62 V, a crossing of the ranges | fixed | 14 diode and 11 sink units in place of 8 and 6 | make crossings: gain 4.41, change over CM 8.4% there (docs/crossings.md); preamp_gain and preamp_gain_spread at every corner in CI |
+| the first drawn core's wiring (8 to 21 fF a net) made the delay 5.84 ns at ss | fixed | the latch's buffers, SR latch and ls_dn twice as wide; the StrongARM, its buffers, the SR latch and both of its shifters in two rows about one channel with their tracks written out | signoff run signoff/cmp_core.toml: 2.56, 3.88 and 1.85 ns at tt, ss and ff (extracted) |
+| doubled level shifters leaked 2.03 uA from VDDA in power-down at ff, 125 C | fixed | ls_up back to its first sizes | make split and pd_current: 1.11 uA at ff (extracted core, signoff sim, 2026-12-25) |
+| with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | open | the layout must take op and on apart and the storage capacitors' bottom plates away from the dummy ring; more tail current settles it but costs the headroom at CM 0.2 V, ff | adc_dc at every corner on the extracted core; listed on signoff/pending |
