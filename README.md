@@ -22,40 +22,56 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 
 ## Results
 
-Every figure below is from the schematic (no layout is extracted yet) and was made by the CI run of 2026-12-25 on a clean clone (`make test`, commit 07bd59c), read from its build/signoff/eurus_sar/spec/values.csv; the CI run before it, at 073f061, gave the same figures. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode; the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below was made by the CI run of 2026-12-25 on a clean clone with an empty HOME (`bash .ci/run`, commit f3ab35f), read from its build/signoff/eurus_sar/spec/values.csv and build/signoff/cmp_core/spec/values.csv. In every bench the comparator core is its layout, extracted with capacitance by Magic; the bias and the DAC are schematics with estimated wire loads, since neither is drawn yet. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode, and the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
-| comparator offset sigma after auto-zero | offset_az (stretch offset_az_stretch, 1 mV) | at most 2 mV | 0.54 mV | 0.55 mV | 0.71 mV | schematic |
-| comparator offset sigma before auto-zero | offset_raw (stretch, reported) | at most 2 mV | 5.16 mV | 4.75 mV | 5.61 mV | schematic, missed (stretch; on signoff/pending) |
-| comparator delay at 1 mV overdrive | delay | at most 4 ns | 1.65 ns | 2.43 ns | 1.19 ns | schematic |
-| comparator input noise, an estimate from .noise | noise | at most 0.6 mV rms | 0.41 mV | 0.32 mV | 0.52 mV | schematic, estimate |
-| six DC codes, worst error | codes_tt, codes | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | schematic |
-| power-down current from VDDA | pd_current | at most 2 uA | 0.0009 uA | 0.0001 uA | 0.51 uA | schematic |
-| power at 1 MS/s | power | at most 300 uW | 97.4 uW | | | schematic, control at gate level |
+| comparator offset sigma after auto-zero | offset_az (stretch offset_az_stretch, 1 mV) | at most 2 mV | 0.58 mV | 0.54 mV | 0.63 mV | extracted core |
+| comparator offset sigma before auto-zero | offset_raw (stretch, reported) | at most 2 mV | 3.92 mV | 3.56 mV | 4.20 mV | extracted core, missed (stretch; on signoff/pending) |
+| comparator delay at 1 mV overdrive | delay | at most 4 ns | 2.56 ns | 3.88 ns | 1.85 ns | extracted core |
+| comparator input noise, an estimate from .noise | noise | at most 0.6 mV rms | 0.26 mV | 0.20 mV | 0.34 mV | extracted core, estimate |
+| six DC codes, worst error | codes_tt, codes | at most 2 LSB | 1 LSB | 4 LSB | 1 LSB | extracted core; missed at ss (on signoff/pending) |
+| power-down current from VDDA | pd_current | at most 2 uA | 0.0018 uA | 0.0001 uA | 1.11 uA | extracted core |
+| power at 1 MS/s | power | at most 300 uW | 94.7 uW | | | extracted core, control at gate level |
 | bias start-up, worse of a 1 us and 100 us ramp and the pd release | startup | at most 5 us | 0.23 us | 0.32 us | 0.19 us | schematic |
-| ramp through zero, worst code error (3 mismatch samples) | adc_ramp (project) | at most 2 LSB | 1 LSB | | | schematic |
-| top-plate imbalance when az opens | az_top_imbalance (project) | at most 10 mV | 6.0 mV | 8.5 mV | 5.1 mV | schematic |
-| preamplifier gain, lowest over CM 0.2 to 0.6 V | preamp_gain (project) | at least 4 | 5.00 | 5.12 | 4.46 | schematic |
-| preamplifier gain change over CM | preamp_gain_spread (project) | at most 10 % | 2.2 % | 4.3 % | 7.2 % | schematic |
+| bias current at the end of each window (project) | bias_current | 3 to 8 uA | 5.05 uA | 3.40 uA | 7.60 uA | schematic |
+| ramp through zero, worst code error (3 mismatch samples) | adc_ramp (project) | at most 2 LSB | 1 LSB | | | extracted core |
+| top-plate imbalance when az opens | az_top_imbalance (project) | at most 10 mV | 6.0 mV | 8.2 mV | 5.1 mV | extracted core |
+| preamplifier gain, lowest over CM 0.2 to 0.6 V | preamp_gain (project) | at least 4 | 5.16 | 5.38 | 4.74 | extracted core |
+| preamplifier gain change over CM | preamp_gain_spread (project) | at most 10 % | 2.5 % | 4.3 % | 3.9 % | extracted core |
+| DAC tracking error at the sample instant | dac_tracking (project) | at most 0.59 mV | 0.027 mV | 0.011 mV | 0.090 mV | schematic DAC, extracted core as its load |
+| DAC settled before the latch clock | dac_settle_margin (project) | at least 10 ns | 19.1 ns | 13.9 ns | 19.1 ns | as above |
+| lowest top plate in a trial | dac_top_undershoot (project) | at least -0.2 V | -0.184 V | -0.193 V | -0.160 V | as above |
+| dead time within a bit, VSSA after VREF | dac_break_before_make, dac_vssa_after_vref (project) | at least 0.5 ns each | 2.13, 1.17 ns | 3.22, 1.02 ns | 1.55, 1.66 ns | as above |
 | SNDR near Nyquist (model) | sndr, sndr_stretch | at least 57 dB | | | | not built yet (the model) |
 
-The model's agreement, the control's bench, reset test and flow are not built yet; signoff/pending lists them with every other open item.
+The codes at ss miss the row on the extracted core (0 LSB on the schematic). The drawn wiring slows the preamplifier's output pole from 3.7 to 7.4 ns at ss, so the output is not settled from the previous trial's step when the latch fires; signoff/pending gives the analysis and the attempt so far. The model's agreement, the control's bench, reset test and flow are not built yet, and signoff/pending lists them with every other open item. The crossings of the ranges and the split supplies are in docs/crossings.md.
+
+### Comparator core, schematic and extracted
+
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 on commit eee01fa, whose cmp_core schematic is the one the layout matches, and the extracted figures from the CI run above. Offset is the sigma of 30 samples at the worst comparator common mode.
+
+| figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|---|
+| offset sigma after auto-zero | at most 2 mV | 0.51 mV | 0.58 mV | 0.51 mV | 0.54 mV | 0.53 mV | 0.63 mV |
+| offset sigma before auto-zero | at most 2 mV (stretch) | 4.36 mV | 3.92 mV | 3.96 mV | 3.56 mV | 4.76 mV | 4.20 mV |
+| delay at 1 mV overdrive | at most 4 ns | 1.57 ns | 2.56 ns | 2.24 ns | 3.88 ns | 1.17 ns | 1.85 ns |
 
 ### CI time
 
-The same CI run took 40 minutes (2398 s) on 8 cores, over the 30 minute aim (a row on signoff/pending). Building and the measurement tests take seconds. signoff started cmp_offset's 270 runs first, on all 8 cores, for 24 minutes; the converter benches then ran side by side, and the power bench (16 minutes) was the last to end. Times per run are read from each run folder's files:
+The same CI run took 13.8 minutes (828 s) on 8 cores. Building, drawing the core and the measurement tests take under 20 s, and signoff/cmp_core.toml (DRC, LVS, extraction, its delay row and the layout slip) 49 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, and the converter benches after them; dac_settle was the last to end. Times per run are read from each run folder's files, and add up to about 5,800 core-seconds.
 
 | bench | runs | each run | core-seconds |
 |---|---|---|---|
-| cmp_offset | 270 | about 40 s | 11300 |
-| power | 1 | 16.1 min | 965 |
-| pd_current | 3 | 9.1 min | 1600 |
-| adc_dc | 3 | 5.6 to 6.5 min | 1150 |
-| adc_ramp | 6 | 2.3 to 2.6 min | 890 |
-| cmp_delay | 3 | under 25 s | 64 |
+| cmp_offset | 270 | 8 to 17 s | 3211 |
+| adc_dc | 3 | 302 to 311 s | 917 |
+| adc_ramp | 6 | 105 to 130 s | 679 |
+| dac_settle | 3 | 82 to 117 s | 298 |
+| power | 1 | 253 s | 253 |
+| pd_current | 3 | 59 to 68 s | 191 |
+| cmp_delay (converter and core configurations) | 6 | 33 to 50 s | 236 |
 | bias_startup, cmp_gain, cmp_noise | 12 | under 2 s | 8 |
-| faults (the start-up slips) | 12 | under 1 s | 3 |
+| faults (two start-up slips, one layout slip) | 13 | under 7 s each | 9 |
 
 ## Commands
 
@@ -66,6 +82,8 @@ The same CI run took 40 minutes (2398 s) on 8 cores, over the 30 minute aim (a r
 | `make` | netlists the xschem leaves, builds the control's views and draws the comparator core into build/ |
 | `make layout` | draws cmp_core in Magic from layout/cmp_core.tcl into build/layout/cmp_core.gds |
 | `make layout-png` | draws the layout picture docs/cmp_core_layout.png with KLayout's Python |
+| `make crossings` | outside CI: each block's shortest bench at the crossings of the specification's ranges (sweeps/crossings.toml) |
+| `make split` | outside CI: power-down and DC codes with VDDA and VDDD at opposite ends of their range (sweeps/split.toml) |
 
 ## Tools
 
@@ -89,20 +107,20 @@ The comparator core is drawn by layout/cmp_core.tcl, which places the kit's devi
 
 The latch path (StrongARM, its buffers, the SR latch, the clock's up-shifter xlsck and the output down-shifter xlsq) is drawn in two rows of its own at the top of the block. The NMOS row faces an upside-down PMOS row across one channel, so every pin of the latch reaches that channel directly. Only lp, ln and vssd pass through the NMOS row, lp and ln in gaps beside the input pair and vssd in a gap of the clock shifter and beyond the output shifter. The StrongARM, its buffers and the SR latch are mirrored about the axis, xlsck sits at the left end and xlsq at the right end, and the PMOS columns of each shifter sit over its NMOS columns. Each latch net has a track written out in the script. ym, clka and yp lie on met1 two tracks apart, and clka's track runs as far right as left, so that it couples into ym and yp alike. The script checks that pins closer than a via's width reach tracks two apart.
 
-The preamplifier, the auto-zero switches and the power-down and auto-zero shifters below the capacitors are still wired by the script's channel router, in which horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. lp and ln rise in mirrored places to the top routed channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
+The preamplifier, the auto-zero switches and the power-down and auto-zero shifters below the capacitors are still wired by the script's channel router (listed on signoff/pending as layout_tracks), in which horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. lp and ln rise in mirrored places to the top routed channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
 
-signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). The run of 2026-12-25 (`signoff run signoff/cmp_core.toml`) gave:
+signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). In the CI run above it ended in SIGNOFF PASS:
 
 | check or figure | result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| cmp_core.area_um2 | 8220 |
-| cmp_core.wiring_fF, all extracted wiring capacitance | 460 |
+| cmp_core.area_um2 | 8052 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 451 |
 | planted slip layout_cc_plates_reversed | caught by LVS |
-| comparator delay at 1 mV, extracted core, limit 4 ns | 2.47 ns at tt, 3.70 ns at ss, 1.80 ns at ff |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 2.56 ns at tt, 3.88 ns at ss, 1.85 ns at ff |
 
-The latch nets carry the following capacitance in the extracted netlist of that run (every capacitor on the net added, devices' own contacts and strips included).
+The latch nets carried the following capacitance in the extracted netlist of commit c29e112, where the clock's up-shifter was still drawn at twice its present width (every capacitor on the net added, devices' own contacts and strips included).
 
 | net | fF | net | fF |
 |---|---|---|---|
@@ -111,7 +129,7 @@ The latch nets carry the following capacitance in the extracted netlist of that 
 | xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
 | xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
 
-The delay deck run by hand (ngspice on the extracted netlist of that run, kit corners) with ±0.5 mV in place of ±1 mV follows the input at tt and ss but gives one decision at ff, where the schematic still follows it, and with ±0.3 mV it gives one decision at tt. The drawn core's systematic offset is therefore between 0.3 and 0.5 mV at tt and between 0.5 and 1 mV at ff. The ff figure comes from the auto-zero controls, because with the couplings of lp and ln to az, aza and azab moved to ground the same netlist follows ±0.5 mV at ff. The converter still simulates the core's schematic.
+The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is 0.51 to 0.53 mV at tt, 0.08 to 0.11 mV at ss and 0.72 to 0.84 mV at ff, beside the sigma that the row judges. At ff most of it comes from the auto-zero controls, because with the couplings of lp and ln to az, aza and azab moved to ground the extracted netlist follows a ±0.5 mV input at ff (ngspice by hand on the delay deck). The preamplifier's outputs carry 23 fF to vssa and 14.8 fF from op to on, so its output pole is 5.8, 7.4 and 4.6 ns at tt, ss and ff on the extracted core against 2.8 to 3.7 ns on the schematic; this is what costs the codes at ss. Every converter bench simulates this extracted core.
 
 ## Pins
 
@@ -134,4 +152,5 @@ The delay deck run by hand (ngspice on the extracted netlist of that run, kit co
 | docs/review.md | the design review: each finding on the plan and each later case, its fix and the test or run that answers it |
 | doc/design_review.rst | the same table in the form the specification keeps it; generated from docs/review.md by scripts/review_rst.tcl (`make review`), and signoff's rebuilt check holds the two equal |
 | docs/failures.md | each design failure met, its cause and its fix |
+| docs/crossings.md | the runs at the crossings of the ranges and with split supplies |
 | signoff/pending | every row not met yet (with its reason and best figure) and every part not built yet |

@@ -43,7 +43,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | 2 | the MSB bottom plate floats 13 to 23 ns between VREF and VSSA, so the top plates settle only 4.7 ns before the latch clock at ss and 125 C, and topn undershoots to -0.355 V at ss, -40 C | fixed | the VSSA delay is one fixed minimum stage followed by buffers sized for the bit; the VREF pmos is 3.75 times wider and the VSSA nmos is a minimum device with a res_high_po in series, so no plate falls faster than the plates on VREF recover | dac_settle_margin (at least 10 ns): 19.6, 14.4 and 19.2 ns at tt, ss and ff, 12.3 ns at ss and 125 C (9.9 ns at ss before); dac_top_undershoot (at least -0.2 V): -0.184, -0.194 and -0.158 V, -0.172 V at ss and 125 C (-0.413 V at ss before); dac_break_before_make and dac_vssa_after_vref (each at least 0.5 ns) |
 | 3 | PD entered the VDDD control at the VDDA level: with VDDA 1.62 V and VDDD 1.98 V at ff, 125 C the first gate drew 298 nA from VDDD (finding 15) | fixed | PD is a VDDD-level pin into the control; a fourth ls_up in cmp_core makes its VDDA copy (pda) for the preamplifier and the bias | pd_current at every corner prints iddd_ua beside idda_ua; `make split` runs pd_current and adc_dc with VDDD 1.62 V against VDDA 1.98 V and the reverse at ff, 125 C (docs/crossings.md) |
 | 4 | the planted slip with the start-up injector's gate grounded left the bias at zero, the bench gave no figure, and signoff counted the run as a crash, not a catch (amended finding 4) | fixed | a bias that never settles reads as its whole 40 us window, and the final bias current is printed against a project row of 3 to 8 uA | tests/test_settle.tcl (a record stuck at zero and one still rising give their window, and the post prints 15 us and 3e-6 uA for a stuck record); the planted slip startup_injector_gate_grounded, now a [[fault]] that signoff counts as caught (40 us, 1.9e-5 uA at tt) |
-| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); CI's time per bench is in the README |
+| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); the CI run of 2026-12-25 at f3ab35f, with the extracted core, took 13.8 minutes (828 s) and about 5,800 core-seconds on 8 cores, its longest run 311 s (adc_dc); the time per bench is in the README |
 | 6 | the 80-cycle start-up wait filled about 71% of every converter run (finding 17) | fixed | WAIT is a parameter of sar_ctrl, 80 in the product; the converter benches' build (scripts/build_logic.tcl) sets 16 cycles, 1 us, three times the slowest bias start-up (0.32 us at ss, bias_startup) | bias_startup's row bounds the start-up that the short wait covers; the control's own bench with the product's 80 cycles is not built yet |
 
 ## Findings on the plan for the drawn core
