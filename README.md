@@ -22,7 +22,7 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 
 ## Results
 
-Every figure below was made by the CI run of 2026-12-25 on a clean clone with an empty HOME (`bash .ci/run`, commit f3ab35f), read from its build/signoff/eurus_sar/spec/values.csv and build/signoff/cmp_core/spec/values.csv. In every bench the comparator core is its layout, extracted with capacitance by Magic; the bias and the DAC are schematics with estimated wire loads, since neither is drawn yet. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode, and the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below was made by the CI run of 2026-12-25 on a clean clone with an empty HOME (`bash .ci/run`, commit f3ab35f), read from its build/signoff/eurus_sar/spec/values.csv and build/signoff/cmp_core/spec/values.csv. In every bench the comparator core is its layout, extracted with capacitance by Magic; the DAC is its schematic with estimated wire loads and the bias its schematic without them (listed on signoff/pending), since neither is drawn yet. Mismatch rows are the sigma of 30 fixed-seed samples at each corner and comparator common mode, and the worst common mode is given. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
