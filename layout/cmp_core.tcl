@@ -284,9 +284,9 @@ foreach r $rows {
 }
 
 # coupling capacitors: bottom plates down to the preamplifier, top plates up to the latch
-set capleads {ccp {-3.2 op lp} ccn {3.2 on ln}}
-foreach {name lead} $capleads {
-    lassign $lead x bottom top
+set capterms {ccp {-3.2 op lp} ccn {3.2 on ln}}
+foreach {name terminal} $capterms {
+    lassign $terminal x bottom top
     term 2 $bottom $x above cap 5.55 m2
     term 3 $top $x below cap 16.8 m2
 }
@@ -1072,8 +1072,8 @@ dict lappend spiney vssa [expr {$cy + 1.7}]
 
 # leads: the bottom plate by a met3 tab, the top plate by met4 to a via stack midway to the dummies,
 # which keeps the kit's 1.2 um between a bottom plate and other met3
-foreach {name lead} $capleads {
-    set x [expr {[lindex $lead 0] - $cx}]
+foreach {name terminal} $capterms {
+    set x [expr {[lindex $terminal 0] - $cx}]
     rect metal3 [expr {$cx + $x - 0.25}] [expr {$cy + 5.3}] [expr {$cx + $x + 0.25}] [expr {$cy + 6.1}]
     via2 [expr {$cx + $x}] [expr {$cy + 5.55}]
     capm4 [expr {$x - 0.2}] 14.6 [expr {$x + 0.2}] 17.0

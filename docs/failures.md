@@ -43,7 +43,7 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | LVS shorted vssd to az, clkc and cmp | the places offered to a net rising through a row included points inside cells, so a riser ran over a device's own stubs | a riser crosses a row only on a shared guard ring, in a gap or beyond the row's ends |
 | DRC: licon and mcon spacing between neighbouring cells | abutted guard rings of cells of unequal height carry contact rows that do not line up | 0.5 um between cells of unequal height, and ring vias over 60% of the bottom edge |
 | DRC: n-well spacing inside the pmos rows | the gaps between cells of one well left slivers between their wells | one n-well is painted over each group of cells on the same supply |
-| DRC: capm.2b and capm.11 around the storage capacitors | met3 of the lead stacks and of the channel tracks lay within 1.2 um of a bottom plate and 1.34 um of capm | 3.4 um between capacitors, lead stacks midway between a capacitor and its dummy, and a margin around the capacitor row |
+| DRC: capm.2b and capm.11 around the storage capacitors | met3 of the terminal stacks and of the channel tracks lay within 1.2 um of a bottom plate and 1.34 um of capm | 3.4 um between capacitors, terminal stacks midway between a capacitor and its dummy, and a margin around the capacitor row |
 | The latch gave the same decision for +1 mV and -1 mV at tt, and followed the input only at 10 mV | the latch clock's riser ran beside ln's riser (1.68 fF to ln, 0.12 fF to lp), so each clock edge kicked one input; with every coupling capacitor moved to ground the same netlist decided at 1 mV | the two halves mirrored about one axis (auto-zero switches, buffers, risers of each pair), the pairs on adjacent tracks with empty tracks beside them, the clock risen on the axis; it then decides at 1 mV at every corner |
 | Delay 4.15, 6.49 and 2.83 ns at tt, ss and ff against the 4 ns row | the channel wiring put 10 to 18 fF on each net of the latch, SR latch and level shifters (clka 26 fF), where the schematic was sized with 1 to 4 fF; with the wiring capacitance removed the extracted core gives 1.48 ns at tt | tracks alternate between met1 and met3 at half the pitch, so the channels and their stubs are about half as tall: 3.78, 5.84 and 2.61 ns, still missed at ss and listed on signoff/pending. Buffers beside the SR latch (3.5 ns at tt) and an SR latch split about the axis each cost the 1 mV decision, at ff or at every corner, through uneven coupling from sm and sp into ym and yp, so neither was kept |
 | LVS shorted op to on once the tracks alternated | two vias of one net within 0.8 um were joined by a met2 strip, which now reached the via pad of a neighbouring net's track 0.35 um away | cuts are joined only within 0.45 um; pads further apart are joined on the track's own layer only |
