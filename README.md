@@ -129,7 +129,7 @@ The latch nets carried the following capacitance in the extracted netlist of com
 | xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
 | xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
 
-The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is 0.51 to 0.53 mV at tt, 0.08 to 0.11 mV at ss and 0.72 to 0.84 mV at ff, beside the sigma that the row judges. At ff most of it comes from the auto-zero controls, because with the couplings of lp and ln to az, aza and azab moved to ground the extracted netlist follows a ±0.5 mV input at ff (ngspice by hand on the delay deck). The preamplifier's outputs carry 23 fF to vssa and 14.8 fF from op to on, so its output pole is 5.8, 7.4 and 4.6 ns at tt, ss and ff on the extracted core against 2.8 to 3.7 ns on the schematic; this is what costs the codes at ss. Every converter bench simulates this extracted core.
+The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is 0.51 to 0.53 mV at tt, 0.08 to 0.11 mV at ss and 0.72 to 0.84 mV at ff, beside the sigma that the row judges. At ff most of it comes from the auto-zero controls, because with the couplings of lp and ln to az, aza and azab moved to ground the extracted netlist follows a ±0.5 mV input at ff (ngspice by hand on the delay deck). The preamplifier's outputs carry 23 fF to vssa and 14.8 fF from op to on, so its output pole is 5.8, 7.4 and 4.6 ns at tt, ss and ff on the extracted core against 2.8 to 3.7 ns on the schematic; this is what costs the codes at ss. With only the op to on coupling taken out of the extracted netlist, the codes at ss are exact (ngspice by hand on the CI run's deck). Every converter bench simulates this extracted core.
 
 ## Pins
 

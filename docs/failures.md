@@ -81,7 +81,7 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | Every converter run spent most of its time in the control's 80-cycle start-up wait: power.sp simulated 7.3 us to measure 2 us, and one frame alone would have taken about 830 s | the wait was a fixed constant of the control | the wait is a parameter (80 in the product); the benches' build uses 16 cycles (1 us), still three times the slowest bias start-up (0.32 us at ss); adc_dc now simulates 7.3 us in place of 11.3 us, power 3.3 us in place of 7.3 us |
 | With the wait cut, adc_dc still took 437 s at tt and power more than 15 minutes, over the 600 s a run may take | the conversions, not the wait, are what the transient pays for; each of the six conversions costs about 70 s on the default Sparse solver, and the gate-level control about as much again | KLU in the converter decks, and reltol 1e-3 in place of the global 1e-4 in adc_dc, adc_ramp and power, which halved the time steps and moved the top-plate difference at every trial of two conversions at tt by at most 5 uV (ngspice by hand, 2026-12-25); adc_dc 302 to 311 s and power 253 s in the CI run at f3ab35f, with the extracted core; the comparator's offset bisection at a 5 ns step in place of 0.2 ns gave the same vos_az and vos_raw to 0.1 uV on 27 of 27 samples (3 at each corner and CM, signoff sim cmp_offset --samples 3 on both, schematic, 2026-12-25) in 165 core-seconds in place of 960 |
 | The same pd_current run read its window from 5 to 8 us | the window had been placed after the 80-cycle wait, which power-down never uses | a window from 0.5 to 1 us, which gave the same current (0.89236 nA at tt, 0.51492 uA at ff) when both were measured at f9b17f8 |
-| With the drawn core the six codes read 1 LSB off at tt and ff and 4 LSB off at ss (415 and 608 for 419 and 604), against 0 LSB on the schematic (signoff sim adc_dc, extracted core, 2026-12-25) | the drawn wiring puts 23 fF to vssa and 14.8 fF between op and on onto the preamplifier's outputs, so the output pole is 7.4 ns at ss in place of 3.7 ns, and about 12% of the previous trial's step is still on the output when the latch fires: bit 5 was decided against 9 mV | not mended; 6 or 8 tail units settle it but put the pair into triode at CM 0.2 V, ff, 125 C; the layout must take op and on apart (signoff/pending) |
+| With the drawn core the six codes read 1 LSB off at tt and ff and 4 LSB off at ss (415 and 608 for 419 and 604), against 0 LSB on the schematic (signoff sim adc_dc, extracted core, 2026-12-25) | the drawn wiring puts 23 fF to vssa and 14.8 fF between op and on onto the preamplifier's outputs, so the output pole is 7.4 ns at ss in place of 3.7 ns, and about 12% of the previous trial's step is still on the output when the latch fires: bit 5 was decided against 9 mV | not mended; 6 or 8 tail units settle it but put the pair into triode at CM 0.2 V, ff, 125 C. With only the op to on coupling taken out of the extracted netlist the codes at ss are exact (ngspice by hand on the CI run's deck), so the layout must take op and on apart (signoff/pending) |
 
 ## DAC (cdac)
 
