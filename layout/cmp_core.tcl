@@ -669,6 +669,17 @@ foreach r $rows {
 }
 select clear
 
+# neighbouring cells on one body share a rail and a well: groups of {body x0 x1 height}
+proc extend_group {groups body x0 x1 h} {
+    if {[llength $groups] && [lindex $groups end 0] eq $body} {
+        lset groups end 2 $x1
+        lset groups end 3 [expr {max([lindex $groups end 3], $h)}]
+    } else {
+        lappend groups [list $body $x0 $x1 $h]
+    }
+    return $groups
+}
+
 # body rails on the bottom guard rings, run out to the supply's spine; sources on the body drop to them
 foreach r $rows {
     if {$r eq "cap"} continue
@@ -680,12 +691,7 @@ foreach r $rows {
         set body [dict get $d body]
         set x0 $xat($name)
         set x1 [expr {$x0 + [dict get $d w]}]
-        if {[llength $groups] && [lindex $groups end 0] eq $body} {
-            lset groups end 2 $x1
-            lset groups end 3 [expr {max([lindex $groups end 3], [dict get $d h])}]
-        } else {
-            lappend groups [list $body $x0 $x1 [dict get $d h]]
-        }
+        set groups [extend_group $groups $body $x0 $x1 [dict get $d h]]
         foreach strip [dict get $d sd] net [dict get $d drains] {
             if {$net ne $body} continue
             lassign $strip sx sy0 sy1 cx0 cx1
@@ -992,12 +998,7 @@ foreach name $row(lp) {
     set body [dict get $d body]
     set x0 $xat($name)
     set x1 [expr {$x0 + [dict get $d w]}]
-    if {[llength $groups] && [lindex $groups end 0] eq $body} {
-        lset groups end 2 $x1
-        lset groups end 3 [expr {max([lindex $groups end 3], [dict get $d h])}]
-    } else {
-        lappend groups [list $body $x0 $x1 [dict get $d h]]
-    }
+    set groups [extend_group $groups $body $x0 $x1 [dict get $d h]]
     foreach strip [dict get $d sd] net [dict get $d drains] {
         if {$net ne $body} continue
         lassign $strip sx sy0 sy1 cx0 cx1

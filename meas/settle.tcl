@@ -43,21 +43,11 @@ proc meas::settle {times values t0 tol_frac min_flat lo hi} {
             lappend vs [lindex $values $i]
         }
     }
-    set last -1
-    for {set j [expr {[llength $ts] - 1}]} {$j >= 0} {incr j -1} {
-        if {abs([lindex $vs $j] - $final) > $band} {
-            set last $j
-            break
-        }
-    }
+    set last [meas::last_out $vs $final $band]
     if {$last < 0} {
         return 0.0
     }
-    # entry into the band between the last sample outside it and the next one
-    set ta [lindex $ts $last]; set va [lindex $vs $last]
-    set tb [lindex $ts $last+1]; set vb [lindex $vs $last+1]
-    set edge [expr {$va > $final ? $final + $band : $final - $band}]
-    set tin [expr {$ta + ($edge - $va) * ($tb - $ta) / ($vb - $va)}]
+    set tin [meas::band_entry $ts $vs $last $final $band]
     if {$tin > $tend - $min_flat} {
         return [expr {$tend - $t0}]
     }
@@ -121,19 +111,28 @@ proc meas::last_outside {times values t0 t1 ref band} {
         error "last_outside: empty or unequal vectors ($n times, [llength $values] values)"
     }
     lassign [meas::window $times $values $t0 $t1] ts vs
-    set last -1
-    for {set j [expr {[llength $ts] - 1}]} {$j >= 0} {incr j -1} {
-        if {abs([lindex $vs $j] - $ref) > $band} {
-            set last $j
-            break
-        }
-    }
+    set last [meas::last_out $vs $ref $band]
     if {$last < 0} {
         return $t0
     }
     if {$last == [llength $ts] - 1} {
         return $t1
     }
+    return [meas::band_entry $ts $vs $last $ref $band]
+}
+
+# index of the last of VS more than BAND away from REF, or -1
+proc meas::last_out {vs ref band} {
+    for {set j [expr {[llength $vs] - 1}]} {$j >= 0} {incr j -1} {
+        if {abs([lindex $vs $j] - $ref) > $band} {
+            return $j
+        }
+    }
+    return -1
+}
+
+# time at which the record enters the band about REF between sample LAST, outside it, and the next
+proc meas::band_entry {ts vs last ref band} {
     set ta [lindex $ts $last]; set va [lindex $vs $last]
     set tb [lindex $ts $last+1]; set vb [lindex $vs $last+1]
     set edge [expr {$va > $ref ? $ref + $band : $ref - $band}]
