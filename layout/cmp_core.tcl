@@ -99,8 +99,8 @@ foreach k $loads {
         2 { nlvt nl$i op {vssa op vssa} 0.42 0.5 2 }
         3 { nlvt nl$i op {vssa on vssa} 0.42 0.5 2 }
         4 { nlvt nl$i on {vssa op vssa} 0.42 0.5 2 }
-        5 { nlvt nl$i op {vssa on} 0.42 0.5 }
-        6 { nlvt nl$i on {op vssa} 0.42 0.5 }
+        5 { nlvt nl$i op {on vssa} 0.42 0.5 }
+        6 { nlvt nl$i on {vssa op} 0.42 0.5 }
     }
     lappend row(n1) nl$i
 }
@@ -110,10 +110,10 @@ lappend row(n1) ndr 3.0 npd
 
 # input pair in common centroid, dummies at both ends
 plvt pdl vdda {vdda vdda} 10 1.5
-plvt pa1 inp {on tail on} 10 1.5 2
-plvt pb1 inn {op tail op} 10 1.5 2
-plvt pb2 inn {op tail op} 10 1.5 2
-plvt pa2 inp {on tail on} 10 1.5 2
+plvt pa1 inp {tail on tail} 10 1.5 2
+plvt pb1 inn {tail op tail} 10 1.5 2
+plvt pb2 inn {tail op tail} 10 1.5 2
+plvt pa2 inp {tail on tail} 10 1.5 2
 plvt pdr vdda {vdda vdda} 10 1.5
 pmos pt1 ib_pre {tail vdda tail} 4 1 2
 pmos pbias ib_pre {ib_pre vdda} 4 1
@@ -166,7 +166,7 @@ nmos nsb1 sm {qb vssa} 0.84 0.15
 nmos nbm ym {vssa sm} 0.84 0.15
 nmos nxp yp {ym dm} 1 0.3
 nmos ninp lp {dm tl dm tl dm} 4 0.5 4
-nmos ntail clka {tl vssa} 3 0.15
+nmos ntail clka {tl vssa} 4 0.15
 nmos ninn ln {dp tl dp tl dp} 4 0.5 4
 nmos nxn ym {dp yp} 1 0.3
 nmos nbp yp {sp vssa} 0.84 0.15
@@ -194,12 +194,12 @@ pmos ppp clka {dp vdda} 0.5 0.15
 pmos pbp yp {sp vdda} 0.84 0.15
 pmos psq1 sp {vdda sq} 1.68 0.15
 pmos psq2 qb {sq q} 1.68 0.15
-pmos dn_p3 dn_xb {vddd dn_x} 0.84 0.15 1 vddd
-pmos dn_p2 dn_x {dn_xb vddd} 0.84 0.15 1 vddd
+pmos dn_p3 dn_xb {vddd dn_x} 1.26 0.15 1 vddd
+pmos dn_p2 dn_x {dn_xb vddd} 1.26 0.15 1 vddd
 pmos dn_p4 dn_xb {cmp vddd} 1.68 0.15 1 vddd
 pmos dn_p5 dn_x {vddd dn_xd} 1.68 0.15 1 vddd
 
-set row(ln) {ck_n1 2.2 ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp ntail ninn 1.0 nxn 0.6
+set row(ln) {ck_n1 2.2 ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp 0.5 ntail 0.5 ninn 1.0 nxn 0.6
              nbp nsq1 nsq2 1.0 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5}
 set row(lp) {ck_p1 2.2 ck_p2 ck_p3 0.6 ck_p5 ck_p4 3.53 psb2 psb1 pbm ppm pcm pxm pxp pcp ppp pbp psq1 psq2
              3.53 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5}
@@ -314,316 +314,107 @@ foreach r $rows {
     }
 }
 
-# places where a met2 riser can cross a row: the shared guard rings between cells, points in the gaps,
-# and beyond the ends; under the caps only beyond the ends
-proc places {r} {
-    global row xat dev capshift
-    if {$r eq "cap"} {
-        set x1 [expr {max(0.2 - $capshift, $capshift + 33.9)}]
-        set x0 [expr {-$x1}]
-        set edges {}
-    } else {
-        set cells {}
-        foreach name $row($r) {
-            if {![info exists xat($name)]} continue
-            lappend cells [list $xat($name) [expr {$xat($name) + [dict get $dev($name) w]}]]
-        }
-        set cells [lsort -real -index 0 $cells]
-        set x0 [lindex $cells 0 0]
-        set x1 [lindex $cells end 1]
-        set edges $x0
-        foreach left [lrange $cells 0 end-1] right [lrange $cells 1 end] {
-            set a [lindex $left 1]
-            set b [lindex $right 0]
-            for {set x $a} {$x < $b - 0.05} {set x [expr {$x + 0.7}]} { lappend edges $x }
-            lappend edges $b
-        }
-        lappend edges $x1
-    }
-    set out $edges
-    for {set k 1} {$k <= 30} {incr k} {
-        lappend out [expr {$x0 - 0.7 * $k}] [expr {$x1 + 0.7 * $k}]
-    }
-    # a grid about the axis outside the row, so that a pair can rise past a row that sits off the axis
-    for {set k -60} {$k <= 60} {incr k} {
-        set x [expr {0.7 * $k}]
-        if {$x < $x0 - 0.65 || $x > $x1 + 0.65} { lappend out $x }
-    }
-    return $out
+# risers: a net climbs on met2 from its track in channel c, through row c, to its track in channel c + 1
+# - op and on rise at mirrored rings: between load cells, whose outer strips are vssa, and between
+#   the pair's cells, whose outer strips are the tail, so that neither passes a strip of the other
+# - lp and ln rise at mirrored places, vlcm, aza and azab near the axis
+# - the rest rise beside their own terminals
+set risers {
+    op 0 -4.30   on 0 5.00   op 1 -4.72   on 1 4.72
+    pdb 0 32.20  pdb 1 25.82  ib_pre 1 23.24
+    pda 1 33.70  pda 2 26.60  pda 3 9.88  pda 4 8.94
+    lp 3 -3.58   ln 3 3.58    lp 4 -2.00  ln 4 2.00
+    lp 5 -8.40   ln 5 8.40    lp 6 -7.00  ln 6 7.00
+    vlcm 3 0.10  aza 4 -0.60  azab 4 -4.90
+    pd_xb 4 0.80  pd_xb 5 3.66  pd_x 4 5.18  pd_x 5 5.24  pdab 4 12.60
+    az_xb 4 18.84  az_xb 5 15.72  az_x 4 17.26  az_x 5 14.14
+    pd 6 3.16  az 6 9.80  pd_inb 5 0.00  az_inb 5 21.00  vssd 5 20.30  vssd 6 10.50
 }
-
-# a net in more than one channel rises through each row between them at the free place nearest its terminals
-set channels {}
-foreach t $terms {
-    lassign $t c net x
-    dict lappend channels $net $c
-    dict lappend netx $net $x
-}
-set risers {}
-foreach r $rows { set taken($r) {} }
-
-# the two halves of the comparator: each pair is drawn mirrored about x = 0, and the nets
-# that reach both halves run out symmetric, so that neither half sees more coupling
-set pairs {lp ln}
-set centred {vlcm aza azab}
-proc partner {net} {
-    global pairs
-    set i [lsearch -exact $pairs $net]
-    if {$i < 0} { return "" }
-    return [lindex $pairs [expr {$i ^ 1}]]
-}
-
-# cost of a riser of net through row c at x, or "" where the place is taken
-proc riser_cost {net c x target} {
-    global taken rows terms
+foreach {net c x} $risers {
     set r [lindex $rows $c]
-    foreach u $taken($r) { if {abs($u - $x) < 0.65} { return "" } }
-    # a place where the riser would meet another net's stub from the far side costs more,
-    # and so does one that runs beside a net of the comparator's two halves
-    global pairs
-    set d [expr {abs($x - $target)}]
-    foreach t $terms {
-        lassign $t tc tn tx td
-        if {$tn eq $net || ($tc != $c && $tc != $c + 1)} continue
-        if {abs($tx - $x) < 0.5
-                && (($tc == $c && $td eq "below") || ($tc == $c + 1 && $td eq "above"))} {
-            set d [expr {$d + 10.0}]
-        }
-        if {$tn in $pairs && $net ni $pairs && abs($tx - $x) < 1.2} {
-            set d [expr {$d + 5.0}]
-        }
-    }
-    return $d
-}
-proc add_riser {net c x} {
-    global taken rows risers
-    set r [lindex $rows $c]
-    lappend taken($r) $x
-    lappend risers [list $net $c $x]
     term $c $net $x above $r 0 riser
     term [expr {$c + 1}] $net $x below $r 0 riser
 }
-proc target {net c} {
-    global terms netx
-    set xs {}
-    foreach t $terms {
-        lassign $t tc tn tx
-        if {$tn eq $net && ($tc == $c || $tc == $c + 1) && [lindex $t 6] ne "riser"} { lappend xs $tx }
-    }
-    if {![llength $xs]} { set xs [dict get $netx $net] }
-    expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}
-}
-
-dict for {net cs} $channels {
-    if {$net in {vssa vdda}} continue
-    set cs [lsort -integer -unique $cs]
-    if {[llength $cs] < 2} continue
-    set other [partner $net]
-    if {$other ne "" && [lsearch -exact $pairs $net] % 2} continue
-    for {set c [lindex $cs 0]} {$c < [lindex $cs end]} {incr c} {
-        set r [lindex $rows $c]
-        set best ""
-        set cost ""
-        set t [expr {$net in $centred ? 0.0 : [target $net $c]}]
-        foreach x [places $r] {
-            set d [riser_cost $net $c $x $t]
-            if {$d eq ""} continue
-            if {$other ne ""} {
-                if {abs(2 * $x) < 0.65} continue
-                set mirrored 0
-            foreach y [places $r] { if {abs($y + $x) < 0.01} { set mirrored 1; break } }
-            if {!$mirrored} continue
-            set e [riser_cost $other $c [expr {-$x}] [expr {-$t}]]
-                if {$e eq ""} continue
-                set d [expr {$d + $e}]
-            }
-            if {$cost eq "" || $d < $cost} {
-                set cost $d
-                set best $x
-            }
-        }
-        if {$best eq ""} { error "cmp_core: no place for $net to rise through [lindex $rows $c]" }
-        add_riser $net $c $best
-        if {$other ne ""} { add_riser $other $c [expr {-$best}] }
-    }
-}
 
 # supplies: met2 spines left of everything, joined to every rail of their body
-foreach r $rows {
-    foreach x $taken($r) { set xmin [expr {min($xmin, $x)}] }
-}
+foreach {net c x} $risers { set xmin [expr {min($xmin, $x)}] }
 dict set spinex vssa [expr {$xmin - 1.5}]
 dict set spinex vdda [expr {$xmin - 2.2}]
 
-# true where a stub of net a from below meets, at the same x, a stub of net b from above:
-# b's track must then be higher than a's
-proc crosses {c a b} {
-    global terms
-    foreach t1 $terms {
-        lassign $t1 c1 n1 x1 d1
-        if {$c1 != $c || $n1 ne $a || $d1 ne "below"} continue
-        foreach t2 $terms {
-            lassign $t2 c2 n2 x2 d2
-            if {$c2 == $c && $n2 eq $b && $d2 eq "above" && abs($x1 - $x2) < 0.5} { return 1 }
-        }
-    }
-    return 0
+# tracks of each channel, counted from its bottom and 0.35 um apart: even tracks on met1, odd on met3.
+# Nets whose spans don't meet share a track. In channel 1 vssa lies between on and op, which run
+# the whole width of the loads, and the tail, whose stubs come down beside those of op, lies above both;
+# in the channels above, lp and ln lie a track or two apart on one layer, with an empty track between.
+set tracks {
+    0 {on 0 pdb 0 op 1}
+    1 {on 0 vssa 2 op 4 pda 5 pdb 5 tail 6 ib_pre 7}
+    2 {vdda 0 ib_pre 0 pdb 0 inp 1 inn 2 op 3 on 3 pda 5}
+    3 {lp 2 ln 4 pda 7 vlcm 8}
+    4 {aza 0 lp 3 ln 5 pda 8 vlcm 9 azab 10 pd_xb 11 pdab 11 az_xb 11 pd_x 12 az_x 12}
+    5 {az_xb 0 aza 1 azab 2 pd_x 4 az_x 6 pd_xb 7 lp 10 ln 12 pda 15 pdab 16 pd_inb 17 az_inb 17 vssd 18}
+    6 {pd_xb 0 az_xb 0 pd_x 1 az_x 1 az 2 lp 5 ln 7 pd 10 pd_inb 12 az_inb 14 vssd 15}
+    7 {pd 0 az 1 lp 4 ln 6 vssd 9}
 }
+# the count of tracks that sets each channel's height
+array set ntracks {0 2 1 8 2 6 3 9 4 13 5 19 6 16 7 10}
+set centred {vlcm aza azab}
 
-# tracks: nets reached only from below lie lowest, then those reached from both sides,
-# then those reached only from above; in each group the left-edge order shares tracks
+# a track runs from its net's first terminal in the channel to its last, out to the spine of a supply,
+# and as far right as left for the nets that the two halves share
 set nchan [expr {[llength $rows] + 1}]
-for {set c 0} {$c < $nchan} {incr c} {
-    set span [dict create]
-    set from [dict create]
-    foreach t $terms {
-        lassign $t tc net x dir
-        if {$tc != $c} continue
-        if {[dict exists $span $net]} {
-            lassign [dict get $span $net] a b
-            dict set span $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
-        } else {
-            dict set span $net [list $x $x]
-        }
-        dict lappend from $net $dir
+set track [dict create]
+set trackspan [dict create]
+foreach t $terms {
+    lassign $t c net x
+    if {![dict exists $tracks $c $net]} { error "cmp_core: $net has a terminal in channel $c but no track there" }
+    dict set track $c $net [dict get $tracks $c $net]
+    if {[dict exists $trackspan $c $net]} {
+        lassign [dict get $trackspan $c $net] a b
+        dict set trackspan $c $net [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    } else {
+        dict set trackspan $c $net [list $x $x]
     }
-    set group [dict create]
-    dict for {net dirs} $from {
-        set dirs [lsort -unique $dirs]
-        dict set group $net [expr {[llength $dirs] > 1 ? "both" : [lindex $dirs 0]}]
+}
+dict for {c nets} $trackspan {
+    dict for {net s} $nets {
+        lassign $s a b
+        if {[dict exists $spinex $net]} {
+            set a [expr {min($a, [dict get $spinex $net])}]
+            set b [expr {max($b, [dict get $spinex $net])}]
+        }
+        if {$net in $centred} {
+            set b [expr {max(abs($a), abs($b))}]
+            set a [expr {-$b}]
+        }
+        dict set trackspan $c $net [list $a $b]
     }
-    dict for {net g} $group {
-        set other [partner $net]
-        if {$other ne "" && [dict exists $group $other] && [dict get $group $other] ne $g} {
-            dict set group $net both
-            dict set group $other both
-        }
-    }
-    set used 0
-    foreach g {below both above} {
-        # units: a net, or both nets of a pair, which take adjacent tracks between two empty ones
-        set units {}
-        set items [dict create]
-        dict for {net sp} $span {
-            if {[dict get $group $net] ne $g} continue
-            lassign $sp a b
-            if {[dict exists $spinex $net]} {
-                set sx [dict get $spinex $net]
-                set a [expr {min($a, $sx)}]
-                set b [expr {max($b, $sx)}]
-            }
-            if {$net in $centred} {
-                set m [expr {max(abs($a), abs($b))}]
-                set a [expr {-$m}]
-                set b $m
-            }
-            dict set items $net [list [expr {$a - 0.5}] [expr {$b + 0.5}]]
-            set other [partner $net]
-            if {$other eq ""} {
-                lappend units [list $net]
-            } elseif {[dict exists $span $other] && [dict get $group $other] eq $g} {
-                if {[lsearch -exact $pairs $net] % 2 == 0} { lappend units [list $net $other] }
-            } else {
-                lappend units [list $net]
-            }
-        }
-        set singles {}
-        set order {}
-        if {$g eq "both"} {
-            # ordered so that no stub from below passes a stub from above that ends lower
-            set left [lsort -index 0 $units]
-            while {[llength $left]} {
-                set picked -1
-                for {set i 0} {$i < [llength $left]} {incr i} {
-                    set unit [lindex $left $i]
-                    set free 1
-                    foreach other $left {
-                        if {$other eq $unit} continue
-                        foreach n $other {
-                            foreach m $unit { if {[crosses $c $n $m]} { set free 0 } }
-                        }
-                    }
-                    if {$free} { set picked $i; break }
-                }
-                if {$picked < 0} {
-                    set why {}
-                    foreach u1 $left { foreach u2 $left { foreach n $u1 { foreach m $u2 {
-                        if {$n ne $m && [crosses $c $n $m]} { lappend why "$n<$m" }
-                    } } } }
-                    foreach t $terms { if {[lindex $t 0] == $c && [lindex $t 1] in [concat {*}$left]} { puts stderr "  $t" } }
-                    error "cmp_core: no track order in channel $c for $left: $why"
-                }
-                lappend order [lindex $left $picked]
-                set left [lreplace $left $picked $picked]
-            }
-        } else {
-            foreach unit $units {
-                if {[llength $unit] == 2} { lappend order $unit } else { lappend singles [lindex $unit 0] }
-            }
-        }
-        foreach unit $order {
-            if {[llength $unit] == 2} {
-                lassign $unit n1 n2
-                if {[crosses $c $n1 $n2] && [crosses $c $n2 $n1]} { error "cmp_core: the pair $unit crosses itself in channel $c" }
-                if {[crosses $c $n2 $n1]} { set unit [list $n2 $n1] }
-                incr used 2
-            }
-            foreach net $unit {
-                lassign [dict get $items $net] a b
-                dict set track $c $net $used
-                dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
-                incr used [llength $unit]
-            }
-            if {[llength $unit] == 2} { incr used }
-        }
-        set ends {}
-        foreach net [lsort -command {apply {{x y} {
-                upvar items items
-                expr {[lindex [dict get $items $x] 0] < [lindex [dict get $items $y] 0] ? -1 : 1}
-            }}} $singles] {
-            lassign [dict get $items $net] a b
-            set k 0
-            while {$k < [llength $ends] && [lindex $ends $k] > $a} { incr k }
-            if {$k == [llength $ends]} { lappend ends $b } else { lset ends $k $b }
-            dict set track $c $net [expr {$used + $k}]
-            dict set trackspan $c $net [list [expr {$a + 0.5}] [expr {$b - 0.5}]]
-        }
-        incr used [llength $ends]
-    }
-    # landings of two nets that meet from opposite sides at one x must not sit on neighbouring tracks,
-    # whose via pads would touch: the upper net and all above it move up one track
-    set moved 1
-    while {$moved} {
-        set moved 0
-        dict for {a ka} [dict get $track $c] {
-            dict for {b kb} [dict get $track $c] {
-                if {$kb != $ka + 1 || !([crosses $c $a $b] || [crosses $c $b $a])} continue
-                dict for {n k} [dict get $track $c] {
-                    if {$k >= $kb} { dict set track $c $n [expr {$k + 1}] }
-                }
-                incr used
-                set moved 1
-                break
-            }
-            if {$moved} break
-        }
-    }
-    set ntracks($c) $used
 }
 
-# a stub from below must not pass a stub from above that ends lower, at the same x
+# the drawing rules of the tables above, checked: nets on one track keep 1 um apart, a stub from below
+# ends under any stub from above at its x, and their landings are not on neighbouring tracks
+dict for {c nets} $track {
+    dict for {n1 k1} $nets {
+        dict for {n2 k2} $nets {
+            if {[string compare $n1 $n2] >= 0 || $k1 != $k2} continue
+            lassign [dict get $trackspan $c $n1] a1 b1
+            lassign [dict get $trackspan $c $n2] a2 b2
+            if {$a1 < $b2 + 1.0 && $a2 < $b1 + 1.0} { error "cmp_core: $n1 and $n2 meet on track $k1 of channel $c" }
+        }
+    }
+}
 foreach t1 $terms {
     lassign $t1 c1 n1 x1 d1
     if {$d1 ne "below"} continue
     foreach t2 $terms {
         lassign $t2 c2 n2 x2 d2
-        if {$d2 ne "above" || $c2 != $c1 || $n2 eq $n1 || abs($x1 - $x2) > 0.5} continue
-        if {[dict get $track $c1 $n2] <= [dict get $track $c1 $n1]} {
-            puts stderr "cmp_core: stubs of $n1 and $n2 cross in channel $c1 at x [format %.2f $x1]"
+        if {$d2 ne "above" || $c2 != $c1 || $n2 eq $n1 || abs($x1 - $x2) >= 0.5} continue
+        set k1 [dict get $track $c1 $n1]
+        set k2 [dict get $track $c1 $n2]
+        if {$k2 <= $k1 + 1} {
+            error "cmp_core: $n1 from below and $n2 from above meet at x [format %.2f $x1] in channel $c1 on tracks $k1 and $k2"
         }
     }
 }
-
 # rows and channels from the bottom up
 # tracks alternate between met1 and met3, 0.35 um apart; a pair shares one layer, with an empty track between
 set y 0.0
@@ -752,8 +543,7 @@ dict for {key xs} $landing {
     }
 }
 
-foreach riser $risers {
-    lassign $riser net c x
+foreach {net c x} $risers {
     rect metal2 [expr {$x - 0.15}] [tracky $c $net] [expr {$x + 0.15}] [tracky [expr {$c + 1}] $net]
 }
 
@@ -882,15 +672,14 @@ foreach p1 $lpins {
         if {$n1 eq $n2 || abs($x1 - $x2) >= 0.42} continue
         if {![dict exists $btrack $n1] || ![dict exists $btrack $n2]} {
             if {[onerow $n1] || [onerow $n2]} continue
-            puts stderr "cmp_core: $n1 and $n2 meet at x [format %.2f $x1] on a single column"
-            continue
+            error "cmp_core: $n1 and $n2 meet at x [format %.2f $x1] on a single column"
         }
         set k1 [dict get $btrack $n1]
         set k2 [dict get $btrack $n2]
         if {($r1 eq "lp") != ($r2 eq "lp")} {
-            if {$r1 ne "lp" && $k2 < $k1 + 2} { puts stderr "cmp_core: $n2 from above must lie two tracks over $n1 at x [format %.2f $x1]" }
+            if {$r1 ne "lp" && $k2 < $k1 + 2} { error "cmp_core: $n2 from above must lie two tracks over $n1 at x [format %.2f $x1]" }
         } elseif {abs($k1 - $k2) < 2} {
-            puts stderr "cmp_core: $n1 and $n2 need tracks two apart at x [format %.2f $x1]"
+            error "cmp_core: $n1 and $n2 need tracks two apart at x [format %.2f $x1]"
         }
     }
 }

@@ -15,7 +15,8 @@ T {precharge of the
 pair drains} 760 -240 0 0 0.2 0.2 {}
 T {input pair 16/0.5: 8 um2 for a latch offset
 under 3 mV sigma, beta still 0.87 at ff} -60 80 0 0 0.2 0.2 {}
-T {clocked tail} 480 60 0 0 0.2 0.2 {}
+T {clocked tail 4/0.15: pulls tl low fast,
+for the delay at ss with drawn wiring} 480 60 0 0 0.2 0.2 {}
 T {buffers 0.84/0.84: equal, state-free
 load on ym and yp, sized for the
 drawn sm and sp nets (10 to 16 fF)} 880 70 0 0 0.2 0.2 {}
@@ -152,7 +153,7 @@ C {devices/opin.sym} 1960 -120 0 0 {name=p6 lab=q}
 C {devices/opin.sym} 1960 -80 0 0 {name=p7 lab=qb}
 C {sky130_fd_pr/nfet_01v8.sym} 380 60 0 0 {name=MN0
 L=0.15
-W=3
+W=4
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -11,8 +11,8 @@ T {nmos bodies on the
 substrate (vssa)} 20 170 0 0 0.2 0.2 {}
 T {pull-downs 2/0.15: work
 with vdda below vddd} 240 170 0 0 0.2 0.2 {}
-T {cross-coupled,
-weak} 360 -280 0 0 0.2 0.2 {}
+T {cross-coupled 1.26/0.15: lift the slow
+edge, still weak against 2 um} 360 -280 0 0 0.2 0.2 {}
 T {output inverter 1.68/0.84:
 out = in} 600 170 0 0 0.2 0.2 {}
 T {dummy inverter: equal
@@ -96,7 +96,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 300 0 0 1 {name=l3 sig_type=std_logic lab=vssa}
 C {sky130_fd_pr/pfet_01v8.sym} 480 -200 0 0 {name=MP2
 L=0.15
-W=0.84
+W=1.26
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -108,7 +108,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/pfet_01v8.sym} 320 -200 0 1 {name=MP3
 L=0.15
-W=0.84
+W=1.26
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -57,6 +57,9 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | LVS: the port clkc had no label on a drawn shape | clkc's track moved from met1 to met3 and its label stayed on met1 | the label takes the track's layer |
 | At ff the extracted core gives one decision for +0.5 mV and -0.5 mV, where the schematic and the first pass's wiring at the new sizes follow the input (delay deck with ±0.5 mV, ngspice by hand) | the auto-zero controls reach lp and ln unequally: az, aza and azab couple 0.37, 0.29 and 0.38 fF into ln but 0, 0.63 and 0.58 fF into lp, and with those couplings moved to ground the same netlist follows ±0.5 mV at ff | not fixed in this pass. The power-down and auto-zero shifters moved back left of the axis gave one decision at ±0.5 mV at tt as well, so that was not kept. The row at 1 mV is met at every corner |
 | Delay 3.72 ns at ss by hand with ym, clka and yp on adjacent tracks, 3.60 ns with them two tracks apart (same runs as above) | ym and yp coupled 2.7 fF through their tracks, the buffers' sm and sp tracks lay beside them, and qb beside clka | ym, clka and yp on met1 two tracks apart, sm and sp on the lowest free track, q and qb on separate layers: 2.47, 3.70 and 1.80 ns at tt, ss and ff on the extracted core, which meets the row |
+| op and on coupled 14.7 fF, which cost the codes at ss (converter table) | taken apart by Magic's extraction of variants (own runs of the extraction, with op and on cut at their risers and labelled a channel at a time): their two met3 tracks 0.7 um apart along the 60 um of the loads in channel 1 gave 5.6 fF; on rose through the pair between two strips of op, and op beside a strip of on; the pair's outer strips of op and on faced each other across a ring (1.4 fF); the two one-finger sinks beside the axis put a drain of op beside a drain of on | in channel 1 on lies lowest, vssa two tracks up and op two above it, with the tail and ib_pre above both, whose stubs come down beside those of op; op and on rise through the loads and the pair at mirrored rings between vssa or tail strips; the pair's cells carry the tail on their outer strips and the drain in the middle (as the schematic's junction areas count it: one drain strip a cell), and the one-finger sinks turn their drains outward. op to on 5.6 fF and the output pole 6.2 ns at ss (7.4 before); with the old strips and the new tracks the coupling was 7.1 fF, the pole 6.85 ns and the codes at ss still 4 LSB off |
+| With op and on apart the delay at ss read 4.02 ns against the 4 ns row (signoff run signoff/cmp_core.toml, 2026-12-25) | the preamplifier's outputs now carry less capacitance, so the latch's kickback through the storage capacitors moves lp and ln more: 1 ns into the decision 2.5 mV of the 5.1 mV at the latch's input were left, against 3.1 mV before (delay deck at ss by hand, own extraction with the latch nets labelled) | StrongARM tail 4/0.15 in place of 3/0.15 and the output shifter's cross-coupled pmos 1.26/0.15 in place of 0.84/0.15, each worth about 0.06 ns on the same netlist: 2.57, 3.92 and 1.83 ns at tt, ss and ff |
+| The script chose the tracks and riser places of the lower rows itself, by a left-edge channel assignment and a search over places | it was written before the project drew each wire explicitly | the tracks of every channel and every riser place are tables in the script, first printed from the old assignment and then edited by hand for op and on; the script checks the tables' rules (nets on one track 1 um apart, a stub from below under any stub from above at its x, no landings on neighbouring tracks) and stops on a break, as it does for the latch rows |
 
 ## Control (sar_ctrl)
 
@@ -81,7 +84,7 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | Every converter run spent most of its time in the control's 80-cycle start-up wait: power.sp simulated 7.3 us to measure 2 us, and one frame alone would have taken about 830 s | the wait was a fixed constant of the control | the wait is a parameter (80 in the product); the benches' build uses 16 cycles (1 us), still three times the slowest bias start-up (0.32 us at ss); adc_dc now simulates 7.3 us in place of 11.3 us, power 3.3 us in place of 7.3 us |
 | With the wait cut, adc_dc still took 437 s at tt and power more than 15 minutes, over the 600 s a run may take | the conversions, not the wait, are what the transient pays for; each of the six conversions costs about 70 s on the default Sparse solver, and the gate-level control about as much again | KLU in the converter decks, and reltol 1e-3 in place of the global 1e-4 in adc_dc, adc_ramp and power, which halved the time steps and moved the top-plate difference at every trial of two conversions at tt by at most 5 uV (ngspice by hand, 2026-12-25); adc_dc 302 to 311 s and power 253 s in the CI run at f3ab35f, with the extracted core; the comparator's offset bisection at a 5 ns step in place of 0.2 ns gave the same vos_az and vos_raw to 0.1 uV on 27 of 27 samples (3 at each corner and CM, signoff sim cmp_offset --samples 3 on both, schematic, 2026-12-25) in 165 core-seconds in place of 960 |
 | The same pd_current run read its window from 5 to 8 us | the window had been placed after the 80-cycle wait, which power-down never uses | a window from 0.5 to 1 us, which gave the same current (0.89236 nA at tt, 0.51492 uA at ff) when both were measured at f9b17f8 |
-| With the drawn core the six codes read 1 LSB off at tt and ff and 4 LSB off at ss (415 and 608 for 419 and 604), against 0 LSB on the schematic (signoff sim adc_dc, extracted core, 2026-12-25) | the drawn wiring puts 23 fF to vssa and 14.8 fF between op and on onto the preamplifier's outputs, so the output pole is 7.4 ns at ss in place of 3.7 ns, and about 12% of the previous trial's step is still on the output when the latch fires: bit 5 was decided against 9 mV | not mended; 6 or 8 tail units settle it but put the pair into triode at CM 0.2 V, ff, 125 C. With only the op to on coupling taken out of the extracted netlist the codes at ss are exact (ngspice by hand on the CI run's deck), so the layout must take op and on apart (signoff/pending) |
+| With the drawn core the six codes read 1 LSB off at tt and ff and 4 LSB off at ss (415 and 608 for 419 and 604), against 0 LSB on the schematic (signoff sim adc_dc, extracted core, 2026-12-25) | the drawn wiring put 23 fF to vssa and 14.8 fF between op and on onto the preamplifier's outputs, so the output pole was 7.4 ns at ss in place of 3.7 ns, and about 12% of the previous trial's step was still on the output when the latch fired: bit 5 was decided against 9 mV | attempt 1: 6 or 8 tail units settle it but put the pair into triode at CM 0.2 V, ff, 125 C, so it was not kept. With only the op to on coupling taken out of the extracted netlist the codes at ss were exact (ngspice by hand on the CI run's deck). Attempt 2, the layout (see the layout table): op and on apart in the channels, their risers between strips of their own half or of the tail, and the pair's drains in the middle of each cell; op to on 5.6 fF, to vssa 27 and 28 fF, the pole 6.2 ns at ss (signoff sim cmp_gain, extracted), and the six codes exact at ss (signoff sim adc_dc --corner ss, extracted core, 2026-12-25) |
 
 ## DAC (cdac)
 

@@ -63,4 +63,4 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | the preamplifier's gain fell to 3.94 at CM 0.2 V at ff, 125 C, VDDA 1.62 V, a crossing of the ranges | fixed | 14 diode and 11 sink units in place of 8 and 6 | make crossings: gain 4.41, change over CM 8.4% there (docs/crossings.md); preamp_gain and preamp_gain_spread at every corner in CI |
 | the first drawn core's wiring (8 to 21 fF a net) made the delay 5.84 ns at ss | fixed | the latch's buffers, SR latch and ls_dn twice as wide; the StrongARM, its buffers, the SR latch and both of its shifters in two rows about one channel with their tracks written out | signoff run signoff/cmp_core.toml: 2.56, 3.88 and 1.85 ns at tt, ss and ff (extracted) |
 | doubled level shifters leaked 2.03 uA from VDDA in power-down at ff, 125 C | fixed | ls_up back to its first sizes | make split and pd_current: 1.11 uA at ff (extracted core, signoff sim, 2026-12-25) |
-| with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | open | the layout must take op and on apart and the storage capacitors' bottom plates away from the dummy ring; more tail current settles it but costs the headroom at CM 0.2 V, ff | adc_dc at every corner on the extracted core; listed on signoff/pending |
+| with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | fixed | op and on taken apart in the layout: vssa between their tracks in channel 1, their risers at mirrored rings between strips of vssa or of the tail, the pair's drains in the middle of each cell; op to on 14.7 to 5.6 fF, the pole 6.2 ns at ss (extracted). The latch's tail 4/0.15 and ls_dn's cross-coupled pmos 1.26/0.15 keep the delay row, which the lighter outputs had cost (4.02 ns at ss) | signoff sim adc_dc --corner ss, extracted core: 0 LSB (2026-12-25); adc_dc at every corner in CI (README) |
