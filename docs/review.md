@@ -43,7 +43,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | 2 | the MSB bottom plate floats 13 to 23 ns between VREF and VSSA, so the top plates settle only 4.7 ns before the latch clock at ss and 125 C, and topn undershoots to -0.355 V at ss, -40 C | fixed | the VSSA delay is one fixed minimum stage followed by buffers sized for the bit; the VREF pmos is 3.75 times wider and the VSSA nmos is a minimum device with a res_high_po in series, so no plate falls faster than the plates on VREF recover | dac_settle_margin (at least 10 ns): 19.6, 14.4 and 19.2 ns at tt, ss and ff, 12.3 ns at ss and 125 C (9.9 ns at ss before); dac_top_undershoot (at least -0.2 V): -0.184, -0.194 and -0.158 V, -0.172 V at ss and 125 C (-0.413 V at ss before); dac_break_before_make and dac_vssa_after_vref (each at least 0.5 ns) |
 | 3 | PD entered the VDDD control at the VDDA level: with VDDA 1.62 V and VDDD 1.98 V at ff, 125 C the first gate drew 298 nA from VDDD (finding 15) | fixed | PD is a VDDD-level pin into the control; a fourth ls_up in cmp_core makes its VDDA copy (pda) for the preamplifier and the bias | pd_current at every corner prints iddd_ua beside idda_ua; `make split` runs pd_current and adc_dc with VDDD 1.62 V against VDDA 1.98 V and the reverse at ff, 125 C (docs/crossings.md) |
 | 4 | the planted slip with the start-up injector's gate grounded left the bias at zero, the bench gave no figure, and signoff counted the run as a crash, not a catch (amended finding 4) | fixed | a bias that never settles reads as its whole 40 us window, and the final bias current is printed against a project row of 3 to 8 uA | tests/test_settle.tcl (a record stuck at zero and one still rising give their window, and the post prints 15 us and 3e-6 uA for a stuck record); the planted slip startup_injector_gate_grounded, now a [[fault]] that signoff counts as caught (40 us, 1.9e-5 uA at tt) |
-| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); the CI run of 2026-12-25 at f3ab35f, with the extracted core, took 13.8 minutes (828 s) and about 5,800 core-seconds on 8 cores, its longest run 311 s (adc_dc); the time per bench is in the README |
+| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); the CI run of 2026-12-25 at 2ad22bb, with the extracted core, took 14.5 minutes (868 s) and about 6,300 core-seconds on 8 cores, its longest run 387 s (adc_dc); the time per bench is in the README |
 | 6 | the 80-cycle start-up wait filled about 71% of every converter run (finding 17) | fixed | WAIT is a parameter of sar_ctrl, 80 in the product; the converter benches' build (scripts/build_logic.tcl) sets 16 cycles, 1 us, three times the slowest bias start-up (0.32 us at ss, bias_startup) | bias_startup's row bounds the start-up that the short wait covers; the control's own bench with the product's 80 cycles is not built yet |
 
 ## Findings on the plan for the drawn core
@@ -53,7 +53,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
 | 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the README |
 | 18 | a model fault on the SNDR row reruns 30 model runs | open | aim the model fault at a one-run project row | not built yet (the model) |
-| 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea) |
+| 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
 
 ## Found while drawing the core
 
@@ -63,4 +63,4 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | the preamplifier's gain fell to 3.94 at CM 0.2 V at ff, 125 C, VDDA 1.62 V, a crossing of the ranges | fixed | 14 diode and 11 sink units in place of 8 and 6 | make crossings: gain 4.41, change over CM 8.4% there (docs/crossings.md); preamp_gain and preamp_gain_spread at every corner in CI |
 | the first drawn core's wiring (8 to 21 fF a net) made the delay 5.84 ns at ss | fixed | the latch's buffers, SR latch and ls_dn twice as wide; the StrongARM, its buffers, the SR latch and both of its shifters in two rows about one channel with their tracks written out | signoff run signoff/cmp_core.toml: 2.56, 3.88 and 1.85 ns at tt, ss and ff (extracted) |
 | doubled level shifters leaked 2.03 uA from VDDA in power-down at ff, 125 C | fixed | ls_up back to its first sizes | make split and pd_current: 1.11 uA at ff (extracted core, signoff sim, 2026-12-25) |
-| with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | fixed | op and on taken apart in the layout: vssa between their tracks in channel 1, their risers at mirrored rings between strips of vssa or of the tail, the pair's drains in the middle of each cell; op to on 14.7 to 5.6 fF, the pole 6.2 ns at ss (extracted). The latch's tail 4/0.15 and ls_dn's cross-coupled pmos 1.26/0.15 keep the delay row, which the lighter outputs had cost (4.02 ns at ss) | signoff sim adc_dc --corner ss, extracted core: 0 LSB (2026-12-25); adc_dc at every corner in CI (README) |
+| with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | fixed | op and on taken apart in the layout: vssa between their tracks in channel 1, their risers at mirrored rings between strips of vssa or of the tail, the pair's drains in the middle of each cell; op to on 14.7 to 5.6 fF, the pole 6.2 ns at ss (extracted). The latch's tail 4/0.15 and ls_dn's cross-coupled pmos 1.26/0.15 keep the delay row, which the lighter outputs had cost (4.02 ns at ss) | signoff sim adc_dc --corner ss, extracted core: 0 LSB (2026-12-25); the CI run of 2026-12-25 at 2ad22bb: 0 LSB at tt, ss and ff, delay 2.57, 3.92 and 1.83 ns (extracted core) |
