@@ -18,102 +18,101 @@ module sar_ctrl #(
 );
 
     // asynchronous assert, synchronous release; pd holds the same reset
-    logic       arst_n;
-    logic [1:0] sync;
-    logic       rst_q;
+    logic       async_reset_n;
+    logic [1:0] reset_sync;
+    logic       reset_n;
 
-    assign arst_n = rst_n & ~pd;
+    assign async_reset_n = rst_n & ~pd;
 
-    always_ff @(posedge clk or negedge arst_n)
-        if (!arst_n) sync <= 2'b00;
-        else         sync <= {sync[0], 1'b1};
+    always_ff @(posedge clk or negedge async_reset_n)
+        if (!async_reset_n) reset_sync <= 2'b00;
+        else                reset_sync <= {reset_sync[0], 1'b1};
 
-    assign rst_q = sync[1];
+    assign reset_n = reset_sync[1];
 
-    logic s_p;      // posedge: high in cycles 14..3 and while waiting
-    logic q_p;      // posedge half of clkc
-    logic s_n;      // negedge: high from cycle 14 fall to cycle 4 fall
-    logic o_n;      // negedge: high from cycle 3 fall to cycle 4 fall
-    logic q_n;      // negedge half of clkc
+    logic track_posedge;        // high in cycles 14..3 and while waiting
+    logic strobe_posedge;       // posedge half of clkc
+    logic track_negedge;        // high from cycle 14 fall to cycle 4 fall
+    logic top_open_negedge;     // high from cycle 3 fall to cycle 4 fall
+    logic strobe_negedge;       // negedge half of clkc
 
-    logic       run;
-    localparam int WAIT_BITS = $clog2(WAIT + 1);
+    logic running;
+    localparam int WAIT_WIDTH = $clog2(WAIT + 1);
 
-    logic [WAIT_BITS-1:0] wcnt;
-    logic [3:0] cnt;    // cycle number, set by the rising edge that starts the cycle
-    logic       go;
-    logic [3:0] nxt;
+    logic [WAIT_WIDTH-1:0] wait_count;
+    logic [3:0] cycle;          // cycle number, set by the rising edge that starts the cycle
+    logic       advance;
+    logic [3:0] next_cycle;
 
-    assign go  = run | (wcnt == WAIT_BITS'(WAIT - 1));
-    assign nxt = run ? cnt + 4'd1 : 4'd14;
+    assign advance    = running | (wait_count == WAIT_WIDTH'(WAIT - 1));
+    assign next_cycle = running ? cycle + 4'd1 : 4'd14;
 
     // trial bookkeeping for the cycle that starts at this rising edge
-    logic       trial_first;    // nxt == 4: start bit 9
-    logic       trial_next;     // nxt in 5..14: store cmp, start the next bit
-    logic [9:0] kept;           // bit whose trial just ended
+    logic       trial_first;    // next_cycle == 4: start bit 9
+    logic       trial_next;     // next_cycle in 5..14: store cmp, start the next bit
+    logic [9:0] kept_bit;       // bit whose trial just ended
     logic [9:0] next_bit;       // bit whose trial starts now
 
-    // run, not go: leaving the wait also lands on cycle 14 but ends no trial
-    assign trial_first = run && nxt == 4'd4;
-    assign trial_next  = run && nxt >= 4'd5 && nxt <= 4'd14;
+    // running, not advance: leaving the wait also lands on cycle 14 but ends no trial
+    assign trial_first = running && next_cycle == 4'd4;
+    assign trial_next  = running && next_cycle >= 4'd5 && next_cycle <= 4'd14;
 
     always_comb begin
-        kept     = '0;
+        kept_bit = '0;
         next_bit = '0;
         for (int i = 0; i < 10; i++) begin
-            if (4'(14 - i) == nxt) kept[i] = 1'b1;
-            if (4'(13 - i) == nxt) next_bit[i] = 1'b1;
+            if (4'(14 - i) == next_cycle) kept_bit[i] = 1'b1;
+            if (4'(13 - i) == next_cycle) next_bit[i] = 1'b1;
         end
     end
 
-
-    always_ff @(posedge clk or negedge rst_q)
-        if (!rst_q) begin
-            run  <= 1'b0;
-            wcnt <= '0;
-            cnt  <= 4'd13;
-            s_p  <= 1'b1;
-            az   <= 1'b1;
-            dp   <= '0;
-            dout <= '0;
-            done <= 1'b0;
-            q_p  <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) begin
+            running        <= 1'b0;
+            wait_count     <= '0;
+            cycle          <= 4'd13;
+            track_posedge  <= 1'b1;
+            az             <= 1'b1;
+            dp             <= '0;
+            dout           <= '0;
+            done           <= 1'b0;
+            strobe_posedge <= 1'b0;
         end else begin
-            if (!run) wcnt <= wcnt + 1'b1;
-            run  <= go;
-            cnt  <= go ? nxt : cnt;
-            s_p  <= !(run && nxt >= 4'd4 && nxt <= 4'd13);
-            az   <= !(run && nxt >= 4'd3 && nxt <= 4'd13);
-            done <= run && nxt == 4'd14;
-            q_p  <= q_n;
+            if (!running) wait_count <= wait_count + 1'b1;
+            running        <= advance;
+            cycle          <= advance ? next_cycle : cycle;
+            track_posedge  <= !(running && next_cycle >= 4'd4 && next_cycle <= 4'd13);
+            az             <= !(running && next_cycle >= 4'd3 && next_cycle <= 4'd13);
+            done           <= running && next_cycle == 4'd14;
+            strobe_posedge <= strobe_negedge;
             if (trial_first)
                 dp <= 10'b1000000000;
             else if (trial_next)
-                dp <= (dp & ~kept) | (cmp ? kept : '0) | next_bit;
-            if (run && nxt == 4'd14)
+                dp <= (dp & ~kept_bit) | (cmp ? kept_bit : '0) | next_bit;
+            if (running && next_cycle == 4'd14)
                 dout <= {dp[9:1], cmp};
         end
 
-    logic frame_trk;
-    logic frame_cmp;
+    logic tracking;
+    logic comparing;
 
-    assign frame_trk = run && (cnt >= 4'd14 || cnt <= 4'd3);
-    assign frame_cmp = run && cnt >= 4'd4 && cnt <= 4'd13;
+    assign tracking  = running && (cycle >= 4'd14 || cycle <= 4'd3);
+    assign comparing = running && cycle >= 4'd4 && cycle <= 4'd13;
 
-    always_ff @(negedge clk or negedge rst_q)
-        if (!rst_q) begin
-            s_n <= 1'b0;
-            o_n <= 1'b0;
-            q_n <= 1'b0;
+    always_ff @(negedge clk or negedge reset_n)
+        if (!reset_n) begin
+            track_negedge    <= 1'b0;
+            top_open_negedge <= 1'b0;
+            strobe_negedge   <= 1'b0;
         end else begin
-            s_n <= frame_trk;
-            o_n <= run && cnt == 4'd3;
-            q_n <= frame_cmp ? ~q_p : q_p;
+            track_negedge    <= tracking;
+            top_open_negedge <= running && cycle == 4'd3;
+            strobe_negedge   <= comparing ? ~strobe_posedge : strobe_posedge;
         end
 
     // one posedge and one negedge register each: never change together, so no glitch
-    assign smp  = s_n & s_p;
-    assign smpt = s_p & ~o_n;
-    assign clkc = q_n ^ q_p;
+    assign smp  = track_negedge & track_posedge;
+    assign smpt = track_posedge & ~top_open_negedge;
+    assign clkc = strobe_negedge ^ strobe_posedge;
 
 endmodule
