@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic layout layout-png review demo test check crossings split clean
+.PHONY: all cells logic layout layout-png review demo test check crossings split flow clean
 
 all: cells logic layout review
 
@@ -37,6 +37,10 @@ crossings: all
 
 split: all
 	$(TCLSH) scripts/sweep.tcl sweeps/split.toml pd_current adc_dc
+
+# the control through the stock openroad flow into build/flow, with its slack, violations and area
+flow:
+	$(TCLSH) flow/sar_flow.tcl
 
 clean:
 	$(TCLSH) scripts/clean.tcl
