@@ -4,8 +4,8 @@ module sar_bench;
 
     localparam real PERIOD = 62.5;
     localparam real SETTLE = 5.0;
-    localparam int  WAIT_CYCLES = 80;
-    localparam int  SYNC_STAGES = 2;
+    localparam int  WAIT_CYCLES = 80;     // the product's start-up wait, 5 us
+    localparam int  SYNC_STAGES = 2;      // rst_n and pd release through two flip-flops
     localparam int  FRAME_HALVES = 32;
     localparam real VREF = 1.2;
     localparam real LSB = 2.0 * VREF / 1024.0;
