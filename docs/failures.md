@@ -71,6 +71,7 @@ Figures in this table are from the extracted core (`signoff run signoff/cmp_core
 | Icarus stopped on a signal used before its declaration | declaration order | declarations first |
 | A relative path to the Icarus object failed, and ngspice carried on with every output at 0 | d_cosim resolves sim_args against the run folder, not the source path | the build writes the object's absolute path into an include; a converter bench without done pulses fails |
 | The gate-level control took 17.5 minutes for 17.6 us | 1882 kit transistors at a 1 ns step | KLU and a coarser step (2.3 times faster) |
+| The flow's timing report crashed OpenROAD (segmentation fault in sta::max_fanout_violation_count) on the routed block | a fault in the installed OpenROAD, met whenever the fanout check ran | sar_flow.tcl reports slack and electrical violations (slew, capacitance) at the slow and fast corners and leaves the fanout count out |
 
 ## Converter (eurus_sar, cdac)
 
