@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic layout layout-png review demo test check crossings split flow clean
+.PHONY: all cells logic layout layout-png review demo test check crossings split flow plots clean
 
 all: cells logic layout review
 
@@ -30,6 +30,10 @@ check:
 
 test: all check
 	$(TCLSH) scripts/signoff_all.tcl
+
+# the datasheet's curves from the runs of make test, and the layout picture
+plots: layout-png
+	$(TCLSH) scripts/plots.tcl
 
 # outside ci: each block's shortest bench at the crossings of the ranges, and split supplies
 crossings: all

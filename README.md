@@ -47,32 +47,6 @@ Every figure below was made by the CI run of 2026-12-25 at 22:09 UTC on a clean 
 
 The six DC codes are exact at every corner on the extracted core. The model's agreement, the control's bench, reset test and flow are not built yet, and signoff/pending lists them with every other open item. The crossings of the ranges and the split supplies are in docs/crossings.md.
 
-### Comparator core, schematic and extracted
-
-The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 on commit eee01fa (before the latch tail and the output shifter were resized at 2ad22bb, so its delay column is of the smaller devices; not rerun since), and the extracted figures from the CI run above. Offset is the sigma of 30 samples at the worst comparator common mode.
-
-| figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
-|---|---|---|---|---|---|---|---|
-| offset sigma after auto-zero | at most 2 mV | 0.51 mV | 0.58 mV | 0.51 mV | 0.54 mV | 0.53 mV | 0.63 mV |
-| offset sigma before auto-zero | at most 2 mV (stretch) | 4.36 mV | 3.92 mV | 3.96 mV | 3.56 mV | 4.76 mV | 4.20 mV |
-| delay at 1 mV overdrive | at most 4 ns | 1.57 ns | 2.56 ns | 2.24 ns | 3.88 ns | 1.17 ns | 1.85 ns |
-
-### CI time
-
-The same CI run took 14.5 minutes (868 s) on 8 cores, while three other jobs on the machine were mostly reading and editing. Building, drawing the core and the measurement tests take under 25 s, and signoff/cmp_core.toml (DRC, LVS, extraction, its delay row and the layout slip) about 60 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, and the converter benches after them, for 13.4 minutes. Times per run are read from each run folder's files, and add up to about 6,300 core-seconds.
-
-| bench | runs | each run | core-seconds |
-|---|---|---|---|
-| cmp_offset | 270 | 8 to 19 s | 3212 |
-| adc_dc | 3 | 372 to 387 s | 1134 |
-| adc_ramp | 6 | 126 to 145 s | 821 |
-| dac_settle | 3 | 88 to 121 s | 329 |
-| power | 1 | 303 s | 303 |
-| pd_current | 3 | 69 to 83 s | 225 |
-| cmp_delay (converter and core configurations) | 6 | 33 to 47 s | 233 |
-| bias_startup, cmp_gain, cmp_noise | 12 | under 2 s | 10 |
-| faults (two start-up slips, one layout slip) | 13 | under 7 s each | 7 |
-
 ## Commands
 
 | command | what it does |
@@ -100,36 +74,6 @@ The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU),
 | sar_ctrl | SAR control | rtl/sar_ctrl.sv |
 
 The comparator core's leaves (cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn) are drawn in xschem, wired, with the reason for each size beside its device. The DAC's leaves and sar_bias are still typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so for those cells the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
-
-## Layout
-
-The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. The input pair is a common centroid (ABBA, two fingers a cell, the drain in the middle of each cell and the tail on its outer strips) with a dummy at each end. The diode loads (14 fingers each) and cross-coupled sinks (11 each) are interleaved and mirrored with the halves exchanged, with the odd finger of each sink in a one-finger cell beside the axis and a dummy at each end. The two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa, each top plate facing the latch and each bottom plate the preamplifier.
-
-The latch path (StrongARM, its buffers, the SR latch, the clock's up-shifter xlsck and the output down-shifter xlsq) is drawn in two rows of its own at the top of the block. The NMOS row faces an upside-down PMOS row across one channel, so every pin of the latch reaches that channel directly. Only lp, ln and vssd pass through the NMOS row, lp and ln in gaps beside the input pair and vssd in a gap of the clock shifter and beyond the output shifter. The StrongARM, its buffers and the SR latch are mirrored about the axis, xlsck sits at the left end and xlsq at the right end, and the PMOS columns of each shifter sit over its NMOS columns. Each latch net has a track written out in the script. ym, clka and yp lie on met1 two tracks apart, and clka's track runs as far right as left, so that it couples into ym and yp alike. The script checks that pins closer than a via's width reach tracks two apart.
-
-The rows below the capacitors (preamplifier, auto-zero switches, power-down and auto-zero shifters) are wired from two tables in the script, one of each channel's tracks and one of every riser's place. Horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The script checks the tables' rules and stops on a break. op and on run the width of the loads in the channel between the loads and the pair, with vssa on the track between them and the tail's track above both, and they rise at mirrored rings between strips of vssa or of the tail, never beside a strip of the other. lp and ln rise in mirrored places to the top channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. A picture is in docs/cmp_core_layout.png.
-
-signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). In the CI run above it ended in SIGNOFF PASS:
-
-| check or figure | result |
-|---|---|
-| DRC, KLayout deck and Magic's full rules | 0 errors |
-| LVS, Magic and netgen | match |
-| cmp_core.area_um2 | 8052 |
-| cmp_core.wiring_fF, all extracted wiring capacitance | 451 |
-| planted slip layout_cc_plates_reversed | caught by LVS |
-| comparator delay at 1 mV, extracted core, limit 4 ns | 2.57 ns at tt, 3.92 ns at ss, 1.83 ns at ff |
-
-The latch nets carried the following capacitance in the extracted netlist of commit c29e112, where the clock's up-shifter was still drawn at twice its present width (every capacitor on the net added, devices' own contacts and strips included).
-
-| net | fF | net | fF |
-|---|---|---|---|
-| clka | 11.5 | xlat_sm, xlat_sp | 5.4 |
-| xlat_tl | 9.1 | q, qb | 10.0, 9.5 |
-| xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
-| xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
-
-The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is -0.17 mV at tt, -0.41 to -0.42 mV at ss and -0.22 mV at ff, beside the sigma that the row judges. The preamplifier's outputs carry 27 and 28 fF to vssa and 5.6 fF from op to on in the extracted netlist, so its output pole is 6.2 ns at ss (signoff sim cmp_gain, extracted) against 2.8 to 3.7 ns on the schematic. In the first drawing op and on were coupled by 14.8 fF, the pole was 7.4 ns at ss and the codes read 4 LSB off there (docs/failures.md). Every converter bench simulates this extracted core.
 
 ## Pins
 

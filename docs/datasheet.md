@@ -1,0 +1,194 @@
+# EURUS-SAR datasheet
+
+EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro on SKY130 (sky130A, 1.8 V devices). It converts two inputs of 0 to 1.2 V each, so full scale is 2.4 V differential and one LSB is 2.344 mV. The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays. The comparator is a PMOS-input preamplifier with diode-connected loads, followed by output offset storage on two coupling capacitors, a StrongARM latch and an SR latch. Its offset is stored once per conversion while the input is sampled, with no signal on the top plates, and is cancelled in every one of the ten bit trials that follow. A beta-multiplier reference biases the comparator, and a synchronous SAR control on the digital supply sequences sampling, auto-zero and the trials.
+
+## Block diagram
+
+```
+ VINP ─1k─┐                          ┌───────────── cmp_core (VDDA) ───────┐
+          ▼                          │                                     │
+      ┌────────┐ topp  ┌──────────┐ op │ ┌──────┐  lp  ┌────────────┐      │
+      │ cdac P │──────▶│ preamp   │────┼▶│ OOS  │─────▶│ StrongARM  │─┐    │
+      └────────┘  (−)  │ PMOS in, │ on │ │ Cc+AZ│  ln  │ latch      │ │SR  │ cmp
+      ┌────────┐ topn  │ NMOS     │────┼▶│ TGs  │─────▶│            │─┴─LS─┼──────▶┐
+      │ cdac N │──────▶│ diodes   │    │ └──▲───┘      └─────▲──────┘      │       │
+      └────────┘  (+)  └────▲─────┘    └────┼────────────────┼─────────────┘       │
+ VINN ─1k─┘ ▲  ▲            │ ib_pre (sunk)  │ vlcm, az(LS)   │ clkc(LS)            │
+  VREF,VCM ─┘  │ dp[9:0],smp,smpt  ┌─────────┴─────┐   ┌──────┴───────────────────┐ │
+               └──── (VDDD) ───────│ sar_bias      │   │ sar_ctrl (SystemVerilog, │◀┘
+                                   │ β-multiplier  │   │ VDDD): sample, AZ, trials│── DOUT[9:0], DONE
+                      pda (LS) ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
+```
+
+LS marks a level shifter with no static current between VDDD and VDDA (az, clkc and PD up, cmp down).
+
+| block | function | source |
+|---|---|---|
+| sar_bias | weak-inversion beta multiplier, 5 uA sunk from the preamplifier's tail mirror, latch common mode vlcm; start-up injector and power-down devices | xschem/sar_bias.sch |
+| cdac | one side of the DAC: 1024 units of cap_mim_m3_1 (1 x 1 um) in binary bits 512 to 1 and a dummy, bottom-plate input switches, break-before-make switch drivers on VDDD; used twice | xschem/dac_ctl.sch, dac_sw.sch, dac_array.sch, dac_top.sch, cells/cdac.spice |
+| cmp_core | preamplifier (20 uA tail), output offset storage (two 9 x 9 um MIM capacitors and transmission-gate auto-zero switches), StrongARM and SR latch, level shifters | xschem/cmp_preamp.sch, cmp_oos.sch, cmp_latch.sch, ls_up.sch, ls_dn.sch, cells/cmp_core.spice; layout/cmp_core.tcl |
+| sar_ctrl | sampling, auto-zero and trial sequence, 80-cycle start-up wait, output register | rtl/sar_ctrl.sv |
+| eurus_sar | the analog macro with the control's ports | cells/eurus_sar.spice |
+
+## Pins
+
+| pin | direction | level | function |
+|---|---|---|---|
+| VDDA, VSSA | supply | 1.62 to 1.98 V | bias, preamplifier, offset storage, latch, level shifters |
+| VDDD, VSSD | supply | 1.62 to 1.98 V | SAR control and the DAC's switch drivers |
+| VREF | input | 1.2 V | DAC reference |
+| VCM | input | 0.4 V | top-plate common mode |
+| VINP, VINN | input | 0 to 1.2 V each | differential input, common mode 0.6 V |
+| CLK | input | VDDD | 16 MHz, 16 clocks a conversion |
+| RST_N | input | VDDD | low active, asynchronous assert, synchronous release through two flops; held low until VDDA is in range |
+| PD | input | VDDD | high powers down the bias and the comparator and holds the control in reset |
+| DOUT[9:0] | output | VDDD | offset binary, code = floor(Vd / LSB) + 512, clipped to 0 and 1023 |
+| DONE | output | VDDD | high for one cycle when DOUT is new |
+
+## Conversion frame
+
+A conversion takes 16 cycles of CLK (62.5 ns). The cycle numbers below count from the rising edge that starts each cycle.
+
+| edge | action |
+|---|---|
+| cycle 14, falling | bottom plates go to VINP and VINN and track for five cycles; the top plates and the auto-zero switches are already closed |
+| cycle 3, rising | az opens while smpt still holds both top plates at VCM, so the preamplifier's offset is stored on the coupling capacitors without any signal |
+| cycle 3, falling | smpt opens: the sample instant |
+| cycle 4 to 13, rising | trial of bit 9 to bit 0: the first rising edge takes the bottom plates off the input, later ones set the bit under trial and store the previous decision |
+| cycle 4 to 13, second half | clkc high: the latch decides |
+| cycle 14, rising | DOUT and DONE are updated; smpt and az close before the bottom plates return to the input |
+
+DOUT holds a code from the cycle-14 rising edge, 11.5 cycles (719 ns) after its sample instant, until the next DONE. After RST_N or PD is released, the control waits 80 cycles (5 us, the start-up limit of the bias) before its first sample, so the first DONE comes on the 82nd rising edge after the release (sar_bench checks it). A reset or a power-down in the middle of a conversion abandons that conversion, and the next one starts after the wait.
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDDA | 1.62 | 1.8 | 1.98 | V |
+| VDDD | 1.62 | 1.8 | 1.98 | V |
+| temperature | -40 | 27 | 125 | C |
+| VREF | | 1.2 | | V |
+| VCM | | 0.4 | | V |
+| each input | 0 | | 1.2 | V |
+| input common mode | | 0.6 | | V |
+| input source resistance | | 1 | | kOhm |
+| CLK | | 16 | | MHz |
+
+The two supplies are independent within their range. VREF and VCM are driven from outside the macro (10 Ohm with 1 nF, and 100 Ohm with 100 pF, in every bench).
+
+## Electrical characteristics
+
+Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Mismatch figures are the sigma of 30 fixed-seed samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), worst common mode given. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Figures are from the CI run named in Verification.
+
+| parameter | conditions | min | typ | max | unit | from |
+|---|---|---|---|---|---|---|
+| resolution | | | 10 | | bit | |
+| conversion rate | CLK 16 MHz | | 1 | | MS/s | |
+| DC code error, worst of six inputs | Vd = ±1.08, ±0.648, ±0.216 V through 1 kOhm | | 0 | 0 | LSB | whole converter, extracted core |
+| comparator offset after auto-zero, sigma | CM 0.2 to 0.6 V | 0.56 | 0.62 | 0.73 | mV | extracted core |
+| comparator offset after auto-zero, mean | CM 0.2 to 0.6 V | -0.42 | -0.17 | -0.17 | mV | extracted core |
+| comparator offset before auto-zero, sigma | CM 0.2 to 0.6 V | 4.23 | 4.58 | 4.89 | mV | extracted core |
+| comparator delay, clkc to cmp | 1 mV overdrive, worse polarity | 1.83 | 2.57 | 3.92 | ns | extracted core |
+| comparator input noise | estimate from .noise of the preamplifier plus kT/C of the storage capacitors | 0.22 | 0.28 | 0.37 | mV rms | extracted core, estimate |
+| preamplifier gain, lowest over CM | | 4.74 | 5.16 | 5.38 | | extracted core |
+| DAC tracking error at the sample instant | worst input and previous code | 0.011 | 0.037 | 0.090 | mV | schematic DAC |
+| total power | 1 MS/s, tt | | 94.8 | | uW | whole converter, extracted core, control at gate level |
+| VDDA current in power-down | | 0.0001 | 0.0018 | 1.11 | uA | whole converter, extracted core |
+| bias start-up | after a 1 us or 100 us supply ramp and after PD release, to within 2% | 0.19 | 0.23 | 0.32 | us | schematic |
+| bias current ib_pre | | 3.40 | 5.05 | 7.60 | uA | schematic |
+
+## Power
+
+Power is measured at tt over two conversions, with the control as its gate-level netlist on the kit's cell models.
+
+| supply | blocks | power |
+|---|---|---|
+| VDDA | bias, preamplifier, latch, level shifters | |
+| VDDD | control, DAC switch drivers | |
+| VREF | DAC | |
+| total | | 94.8 uW |
+
+## Power-down
+
+PD is a VDDD-level pin. It holds the control in reset, and the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier. The bias's injector is switched off through a series device and its sense node is forced to the running state, the mirror gates are pulled to their rails and the preamplifier's tail is off. The latch draws no static current. The DAC stays static. After PD is released the bias settles within the start-up figure above, and the control waits 80 cycles before its first sample.
+
+| current in power-down | tt | ss | ff | unit |
+|---|---|---|---|---|
+| VDDA | 0.0018 | 0.0001 | 1.11 | uA |
+| VDDD | | | | uA |
+
+## Area
+
+| part | area | from |
+|---|---|---|
+| comparator core | 8052 um2 | extracted layout (cmp_core.area_um2) |
+| SAR control | 2514 um2 of cells, 5260 um2 die | sky130_fd_sc_hd flow |
+
+## Layout
+
+The comparator core is drawn by layout/cmp_core.tcl, which places the kit's device generators in rows and draws the wiring between them. The input pair is a common centroid (ABBA, two fingers a cell, the drain in the middle of each cell and the tail on its outer strips) with a dummy at each end. The diode loads (14 fingers each) and cross-coupled sinks (11 each) are interleaved and mirrored with the halves exchanged, with the odd finger of each sink in a one-finger cell beside the axis and a dummy at each end. The two 9 x 9 um coupling capacitors sit side by side in a ring of ten dummy capacitors with both plates on vssa, each top plate facing the latch and each bottom plate the preamplifier.
+
+The latch path (StrongARM, its buffers, the SR latch, the clock's up-shifter xlsck and the output down-shifter xlsq) is drawn in two rows of its own at the top of the block. The NMOS row faces an upside-down PMOS row across one channel, so every pin of the latch reaches that channel directly. Only lp, ln and vssd pass through the NMOS row, lp and ln in gaps beside the input pair and vssd in a gap of the clock shifter and beyond the output shifter. The StrongARM, its buffers and the SR latch are mirrored about the axis, xlsck sits at the left end and xlsq at the right end, and the PMOS columns of each shifter sit over its NMOS columns. Each latch net has a track written out in the script. ym, clka and yp lie on met1 two tracks apart, and clka's track runs as far right as left, so that it couples into ym and yp alike. The script checks that pins closer than a via's width reach tracks two apart.
+
+The rows below the capacitors (preamplifier, auto-zero switches, power-down and auto-zero shifters) are wired from two tables in the script, one of each channel's tracks and one of every riser's place. Horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The script checks the tables' rules and stops on a break. op and on run the width of the loads in the channel between the loads and the pair, with vssa on the track between them and the tail's track above both, and they rise at mirrored rings between strips of vssa or of the tail, never beside a strip of the other. lp and ln rise in mirrored places to the top channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. The picture below is drawn from the layout by `make layout-png`.
+
+signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). In the CI run above it ended in SIGNOFF PASS:
+
+| check or figure | result |
+|---|---|
+| DRC, KLayout deck and Magic's full rules | 0 errors |
+| LVS, Magic and netgen | match |
+| cmp_core.area_um2 | 8052 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 451 |
+| planted slip layout_cc_plates_reversed | caught by LVS |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 2.57 ns at tt, 3.92 ns at ss, 1.83 ns at ff |
+
+The latch nets carried the following capacitance in the extracted netlist of commit c29e112, where the clock's up-shifter was still drawn at twice its present width (every capacitor on the net added, devices' own contacts and strips included).
+
+| net | fF | net | fF |
+|---|---|---|---|
+| clka | 11.5 | xlat_sm, xlat_sp | 5.4 |
+| xlat_tl | 9.1 | q, qb | 10.0, 9.5 |
+| xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
+| xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
+
+The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is -0.17 mV at tt, -0.41 to -0.42 mV at ss and -0.22 mV at ff, beside the sigma that the row judges. The preamplifier's outputs carry 27 and 28 fF to vssa and 5.6 fF from op to on in the extracted netlist, so its output pole is 6.2 ns at ss (signoff sim cmp_gain, extracted) against 2.8 to 3.7 ns on the schematic. In the first drawing op and on were coupled by 14.8 fF, the pole was 7.4 ns at ss and the codes read 4 LSB off there (the failure notes). Every converter bench simulates this extracted core.
+
+![comparator core](cmp_core_layout.png)
+
+## Curves
+
+![bias start-up](plot_bias_startup.png)
+
+![offset after auto-zero against common mode](plot_offset_cm.png)
+
+![code error of the DC inputs](plot_codes.png)
+
+## Verification
+
+### Comparator core, schematic and extracted
+
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 on commit eee01fa (before the latch tail and the output shifter were resized at 2ad22bb, so its delay column is of the smaller devices; not rerun since), and the extracted figures from the CI run above. Offset is the sigma of 30 samples at the worst comparator common mode.
+
+| figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
+|---|---|---|---|---|---|---|---|
+| offset sigma after auto-zero | at most 2 mV | 0.51 mV | 0.58 mV | 0.51 mV | 0.54 mV | 0.53 mV | 0.63 mV |
+| offset sigma before auto-zero | at most 2 mV (stretch) | 4.36 mV | 3.92 mV | 3.96 mV | 3.56 mV | 4.76 mV | 4.20 mV |
+| delay at 1 mV overdrive | at most 4 ns | 1.57 ns | 2.56 ns | 2.24 ns | 3.88 ns | 1.17 ns | 1.85 ns |
+
+### CI time
+
+The same CI run took 14.5 minutes (868 s) on 8 cores, while three other jobs on the machine were mostly reading and editing. Building, drawing the core and the measurement tests take under 25 s, and signoff/cmp_core.toml (DRC, LVS, extraction, its delay row and the layout slip) about 60 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, and the converter benches after them, for 13.4 minutes. Times per run are read from each run folder's files, and add up to about 6,300 core-seconds.
+
+| bench | runs | each run | core-seconds |
+|---|---|---|---|
+| cmp_offset | 270 | 8 to 19 s | 3212 |
+| adc_dc | 3 | 372 to 387 s | 1134 |
+| adc_ramp | 6 | 126 to 145 s | 821 |
+| dac_settle | 3 | 88 to 121 s | 329 |
+| power | 1 | 303 s | 303 |
+| pd_current | 3 | 69 to 83 s | 225 |
+| cmp_delay (converter and core configurations) | 6 | 33 to 47 s | 233 |
+| bias_startup, cmp_gain, cmp_noise | 12 | under 2 s | 10 |
+| faults (two start-up slips, one layout slip) | 13 | under 7 s each | 7 |
+
