@@ -168,13 +168,15 @@ The drawn core has a systematic offset that the schematic lacks. Over the 30 sam
 
 ### Comparator core, schematic and extracted
 
-The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 on commit eee01fa (before the latch tail and the output shifter were resized at 2ad22bb, so its delay column is of the smaller devices; not rerun since), and the extracted figures from the CI run above. Offset is the sigma of 30 samples at the worst comparator common mode.
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of 2ad22bb; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
 
 | figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|
-| offset sigma after auto-zero | at most 2 mV | 0.51 mV | 0.58 mV | 0.51 mV | 0.54 mV | 0.53 mV | 0.63 mV |
-| offset sigma before auto-zero | at most 2 mV (stretch) | 4.36 mV | 3.92 mV | 3.96 mV | 3.56 mV | 4.76 mV | 4.20 mV |
-| delay at 1 mV overdrive | at most 4 ns | 1.57 ns | 2.56 ns | 2.24 ns | 3.88 ns | 1.17 ns | 1.85 ns |
+| offset sigma after auto-zero | at most 2 mV | 0.50 mV | 0.62 mV | 0.51 mV | 0.56 mV | 0.53 mV | 0.73 mV |
+| offset sigma before auto-zero | at most 2 mV (stretch) | 4.37 mV | 4.58 mV | 3.97 mV | 4.23 mV | 4.78 mV | 4.89 mV |
+| delay at 1 mV overdrive | at most 4 ns | 1.54 ns | 2.57 ns | 2.20 ns | 3.92 ns | 1.14 ns | 1.83 ns |
+
+The extracted core is slower than its schematic because the drawn wiring loads the preamplifier's outputs and the latch nets, and its offset sigma is up to 0.2 mV larger, with a mean of -0.17 to -0.42 mV that the schematic lacks.
 
 ### CI time
 
