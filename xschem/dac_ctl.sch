@@ -107,13 +107,15 @@ N 80 -540 80 -420 {lab=smp}
 N 80 -660 100 -660 {lab=smp}
 N 80 -420 100 -420 {lab=smp}
 N 140 -630 140 -540 {lab=smpb}
-N 140 -540 140 -450 {lab=smpb}
+N 140 -540 140 -500 {lab=smpb}
+N 140 -500 140 -450 {lab=smpb}
 N 140 -540 220 -540 {lab=smpb}
 N 220 -660 220 -540 {lab=smpb}
 N 220 -540 220 -420 {lab=smpb}
 N 220 -660 280 -660 {lab=smpb}
 N 220 -420 280 -420 {lab=smpb}
-N 320 -630 320 -600 {lab=n2}
+N 320 -630 320 -615 {lab=n2}
+N 320 -615 320 -600 {lab=n2}
 N 320 -570 280 -570 {lab=vddd}
 N 320 -540 320 -510 {lab=en_in}
 N 320 -510 320 -480 {lab=en_in}
@@ -142,7 +144,8 @@ N 960 -540 960 -420 {lab=g_in}
 N 960 -660 980 -660 {lab=g_in}
 N 960 -420 980 -420 {lab=g_in}
 N 1020 -630 1020 -540 {lab=fi1}
-N 1020 -540 1020 -450 {lab=fi1}
+N 1020 -540 1020 -500 {lab=fi1}
+N 1020 -500 1020 -450 {lab=fi1}
 N 1020 -540 1120 -540 {lab=fi1}
 N 1120 -660 1120 -540 {lab=fi1}
 N 1120 -540 1120 -420 {lab=fi1}
@@ -158,7 +161,8 @@ N 220 -180 220 -60 {lab=smp}
 N 220 -60 220 60 {lab=smp}
 N 220 -180 280 -180 {lab=smp}
 N 220 60 280 60 {lab=smp}
-N 320 -150 320 -120 {lab=n3}
+N 320 -150 320 -135 {lab=n3}
+N 320 -135 320 -120 {lab=n3}
 N 320 -90 280 -90 {lab=vddd}
 N 320 -60 320 -30 {lab=en_hold}
 N 320 -30 320 0 {lab=en_hold}
@@ -179,14 +183,16 @@ N 800 -60 800 60 {lab=holdb}
 N 800 -180 820 -180 {lab=holdb}
 N 800 60 820 60 {lab=holdb}
 N 860 -150 860 -60 {lab=fh1}
-N 860 -60 860 30 {lab=fh1}
+N 860 -60 860 -20 {lab=fh1}
+N 860 -20 860 30 {lab=fh1}
 N 860 -60 960 -60 {lab=fh1}
 N 960 -180 960 -60 {lab=fh1}
 N 960 -60 960 60 {lab=fh1}
 N 960 -180 980 -180 {lab=fh1}
 N 960 60 980 60 {lab=fh1}
 N 1020 -150 1020 -60 {lab=fh2}
-N 1020 -60 1020 30 {lab=fh2}
+N 1020 -60 1020 -20 {lab=fh2}
+N 1020 -20 1020 30 {lab=fh2}
 N 1020 -60 1120 -60 {lab=fh2}
 N 1120 -180 1120 -60 {lab=fh2}
 N 1120 -60 1120 60 {lab=fh2}
@@ -527,3 +533,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1240 -60 0 1 {name=l15 sig_type=std_logic lab=fhold}
 C {devices/lab_pin.sym} 700 -110 0 1 {name=l16 sig_type=std_logic lab=holdb}
 C {devices/lab_pin.sym} 1300 -140 0 0 {name=l17 sig_type=std_logic lab=holdb}
+C {devices/lab_pin.sym} 140 -500 0 1 {name=l20 sig_type=std_logic lab=smpb}
+C {devices/lab_pin.sym} 320 -615 0 0 {name=l21 sig_type=std_logic lab=n2}
+C {devices/lab_pin.sym} 320 -135 0 0 {name=l22 sig_type=std_logic lab=n3}
+C {devices/lab_pin.sym} 1020 -500 0 1 {name=l23 sig_type=std_logic lab=fi1}
+C {devices/lab_pin.sym} 860 -20 0 1 {name=l24 sig_type=std_logic lab=fh1}
+C {devices/lab_pin.sym} 1020 -20 0 1 {name=l25 sig_type=std_logic lab=fh2}

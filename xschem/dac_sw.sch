@@ -115,8 +115,10 @@ N 100 -380 120 -380 {lab=d}
 N 160 -670 160 -450 {lab=db}
 N 160 -450 160 -410 {lab=db}
 N 160 -450 220 -450 {lab=db}
-N 360 -670 360 -640 {lab=n2a}
-N 360 -580 360 -550 {lab=n2b}
+N 360 -670 360 -655 {lab=n2a}
+N 360 -655 360 -640 {lab=n2a}
+N 360 -580 360 -565 {lab=n2b}
+N 360 -565 360 -550 {lab=n2b}
 N 360 -610 400 -610 {lab=vddd}
 N 360 -520 400 -520 {lab=vddd}
 N 360 -490 360 -470 {lab=en_ref}
@@ -131,14 +133,16 @@ N 760 -700 760 -450 {lab=en_ref}
 N 760 -450 760 -380 {lab=en_ref}
 N 760 -700 780 -700 {lab=en_ref}
 N 760 -380 780 -380 {lab=en_ref}
-N 820 -670 820 -450 {lab=ref1}
+N 820 -670 820 -530 {lab=ref1}
+N 820 -530 820 -450 {lab=ref1}
 N 820 -450 820 -410 {lab=ref1}
 N 820 -450 920 -450 {lab=ref1}
 N 920 -700 920 -450 {lab=ref1}
 N 920 -450 920 -380 {lab=ref1}
 N 920 -700 940 -700 {lab=ref1}
 N 920 -380 940 -380 {lab=ref1}
-N 980 -670 980 -450 {lab=ref2}
+N 980 -670 980 -530 {lab=ref2}
+N 980 -530 980 -450 {lab=ref2}
 N 980 -450 980 -410 {lab=ref2}
 N 980 -450 1160 -450 {lab=ref2}
 N 1160 -700 1160 -450 {lab=ref2}
@@ -189,8 +193,10 @@ N 1220 160 1220 190 {lab=vssd}
 N 1380 160 1380 190 {lab=vssd}
 N 1540 160 1540 190 {lab=vssd}
 N 980 130 1060 130 {lab=vssd}
-N 360 -130 360 -100 {lab=n3a}
-N 360 -40 360 -10 {lab=n3b}
+N 360 -130 360 -115 {lab=n3a}
+N 360 -115 360 -100 {lab=n3a}
+N 360 -40 360 -25 {lab=n3b}
+N 360 -25 360 -10 {lab=n3b}
 N 360 -70 400 -70 {lab=vddd}
 N 360 20 400 20 {lab=vddd}
 N 360 50 360 70 {lab=en_gnd}
@@ -216,14 +222,16 @@ N 1160 -160 1160 90 {lab=dly}
 N 1160 90 1160 160 {lab=dly}
 N 1160 -160 1180 -160 {lab=dly}
 N 1160 160 1180 160 {lab=dly}
-N 1220 -130 1220 90 {lab=gnd1}
+N 1220 -130 1220 0 {lab=gnd1}
+N 1220 0 1220 90 {lab=gnd1}
 N 1220 90 1220 130 {lab=gnd1}
 N 1220 90 1320 90 {lab=gnd1}
 N 1320 -160 1320 90 {lab=gnd1}
 N 1320 90 1320 160 {lab=gnd1}
 N 1320 -160 1340 -160 {lab=gnd1}
 N 1320 160 1340 160 {lab=gnd1}
-N 1380 -130 1380 90 {lab=gnd2}
+N 1380 -130 1380 0 {lab=gnd2}
+N 1380 0 1380 90 {lab=gnd2}
 N 1380 90 1380 130 {lab=gnd2}
 N 1380 90 1480 90 {lab=gnd2}
 N 1480 -160 1480 90 {lab=gnd2}
@@ -263,7 +271,8 @@ N 420 380 420 480 {lab=g_gnd}
 N 420 480 420 580 {lab=g_gnd}
 N 420 380 440 380 {lab=g_gnd}
 N 420 580 440 580 {lab=g_gnd}
-N 480 410 480 480 {lab=fg1}
+N 480 410 480 445 {lab=fg1}
+N 480 445 480 480 {lab=fg1}
 N 480 480 480 550 {lab=fg1}
 N 480 480 580 480 {lab=fg1}
 N 580 380 580 480 {lab=fg1}
@@ -814,3 +823,12 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 700 480 0 1 {name=l38 sig_type=std_logic lab=fgnd}
+C {devices/lab_pin.sym} 360 -655 0 0 {name=l39 sig_type=std_logic lab=n2a}
+C {devices/lab_pin.sym} 360 -565 0 0 {name=l40 sig_type=std_logic lab=n2b}
+C {devices/lab_pin.sym} 360 -115 0 0 {name=l41 sig_type=std_logic lab=n3a}
+C {devices/lab_pin.sym} 360 -25 0 0 {name=l42 sig_type=std_logic lab=n3b}
+C {devices/lab_pin.sym} 820 -530 0 1 {name=l43 sig_type=std_logic lab=ref1}
+C {devices/lab_pin.sym} 980 -530 0 1 {name=l44 sig_type=std_logic lab=ref2}
+C {devices/lab_pin.sym} 1220 0 0 1 {name=l45 sig_type=std_logic lab=gnd1}
+C {devices/lab_pin.sym} 1380 0 0 1 {name=l46 sig_type=std_logic lab=gnd2}
+C {devices/lab_pin.sym} 480 445 0 1 {name=l47 sig_type=std_logic lab=fg1}

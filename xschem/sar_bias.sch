@@ -431,3 +431,78 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 100 0 0 {name=l21 sig_type=std_logic lab=n1}
+T {estimated wire loads, met1 at 0.2 fF/um (the kit's 0.14 um met1 with a neighbour at minimum spacing on each
+side gives 0.22 fF/um at typical). Wires over the substrate load vssa and those over the n-well vdda; nx and xi
+only join stacked devices. The loads are plain capacitors because the kit's wire models (mcm1f) need cm1f,
+which its combined library leaves undefined.} 120 320 0 0 0.2 0.2 {}
+C {devices/capa.sym} 160 440 0 0 {name=Cw_pd
+m=1
+value=10f}
+C {devices/lab_pin.sym} 160 410 0 0 {name=l22 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 160 470 0 0 {name=l23 sig_type=std_logic lab=vssa}
+T {pd: 50 um to the gates
+of mpi, mni, mr, mnp1,
+mnn2 and mcn} 100 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 340 440 0 0 {name=Cw_pdb
+m=1
+value=8f}
+C {devices/lab_pin.sym} 340 410 0 0 {name=l24 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 340 470 0 0 {name=l25 sig_type=std_logic lab=vssa}
+T {pdb: 40 um across
+the block to mcp
+and mser} 280 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 520 440 0 0 {name=Cw_s
+m=1
+value=5f}
+C {devices/lab_pin.sym} 520 410 0 0 {name=l26 sig_type=std_logic lab=s}
+C {devices/lab_pin.sym} 520 470 0 0 {name=l27 sig_type=std_logic lab=vssa}
+T {s: 25 um from msa
+to cs, mr and the nor} 460 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 700 440 0 0 {name=Cw_inj
+m=1
+value=3f}
+C {devices/lab_pin.sym} 700 410 0 0 {name=l28 sig_type=std_logic lab=inj}
+C {devices/lab_pin.sym} 700 470 0 0 {name=l29 sig_type=std_logic lab=vssa}
+T {inj: 15 um to mi} 640 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 880 440 0 0 {name=Cw_pgw
+m=1
+value=4f}
+C {devices/lab_pin.sym} 880 410 0 0 {name=l30 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 880 470 0 0 {name=l31 sig_type=std_logic lab=vdda}
+T {pg in the pmos row:
+20 um over the n-well} 820 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1060 440 0 0 {name=Cw_pg
+m=1
+value=3f}
+C {devices/lab_pin.sym} 1060 410 0 0 {name=l32 sig_type=std_logic lab=pg}
+C {devices/lab_pin.sym} 1060 470 0 0 {name=l33 sig_type=std_logic lab=vssa}
+T {pg down to m2
+and mi: 15 um} 1000 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1240 440 0 0 {name=Cw_n1
+m=1
+value=8f}
+C {devices/lab_pin.sym} 1240 410 0 0 {name=l34 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 1240 470 0 0 {name=l35 sig_type=std_logic lab=vssa}
+T {n1: 40 um along the
+gates of m1, m2 and mo} 1180 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1420 440 0 0 {name=Cw_nr
+m=1
+value=4f}
+C {devices/lab_pin.sym} 1420 410 0 0 {name=l36 sig_type=std_logic lab=nr}
+C {devices/lab_pin.sym} 1420 470 0 0 {name=l37 sig_type=std_logic lab=vssa}
+T {nr: 20 um from the
+sources of m2 to r1} 1360 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1600 440 0 0 {name=Cw_vlcm
+m=1
+value=6f}
+C {devices/lab_pin.sym} 1600 410 0 0 {name=l38 sig_type=std_logic lab=vlcm}
+C {devices/lab_pin.sym} 1600 470 0 0 {name=l39 sig_type=std_logic lab=vssa}
+T {vlcm: 30 um from mpv
+and mv to cv and the pin} 1540 490 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1780 440 0 0 {name=Cw_ib
+m=1
+value=2f}
+C {devices/lab_pin.sym} 1780 410 0 0 {name=l40 sig_type=std_logic lab=ib_pre}
+C {devices/lab_pin.sym} 1780 470 0 0 {name=l41 sig_type=std_logic lab=vssa}
+T {ib_pre: 10 um from
+mo to the pin} 1720 490 0 0 0.2 0.2 {}

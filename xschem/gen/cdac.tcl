@@ -1,4 +1,4 @@
-# cdac leaves still typed out: device tables for gen_sch.tcl
+# the dac array, a regular array of units, typed out by gen_sch.tcl
 
 set cells [list \
 dac_array {* binary-weighted cap_mim_m3_1 array, 512:...:1 plus a dummy unit, top plate common} \
@@ -20,16 +20,5 @@ dac_array {* binary-weighted cap_mim_m3_1 array, 512:...:1 plus a dummy unit, to
   {Cb1 cap_mim_m3_1 {top b1} 1 1 1 2 "bit 1: 2 units"} \
   {Cb0 cap_mim_m3_1 {top b0} 1 1 1 1 "bit 0: 1 unit"} \
   {Cdum cap_mim_m3_1 {top bd} 1 1 1 1 "dummy unit: samples with the array, then to vssa (p side) or vref (n side)"} \
- ] \
-dac_top {* top-plate switch to vcm, nmos sized for leakage, with its vddd driver} \
- {smpt in top io vcm io vddd io vssd io vssa io} \
- {} \
- {} \
- [list \
-  {M1p pfet_01v8 {smptb smpt vddd vddd} 0.84 0.15 1 1 "smpt buffer"} \
-  {M1n nfet_01v8 {smptb smpt vssd vssd} 0.42 0.15 1 1 "smpt buffer"} \
-  {M2p pfet_01v8 {g_t smptb vddd vddd} 1.68 0.15 1 1 "driver: the switch gate is about 20 fF"} \
-  {M2n nfet_01v8 {g_t smptb vssd vssd} 0.84 0.15 1 1 "driver"} \
-  {MS nfet_01v8 {top g_t vcm vssa} 5 0.5 1 1 "l = 0.5 keeps the off leak near 5 nA at ff 125 C with the plate at -0.14 V (0.1 mV a trial); w = 5 gives about 0.9 kohm at vcm, tau 2.4 ns on 2.7 pF"} \
  ] \
 ]
