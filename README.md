@@ -73,7 +73,7 @@ The project needs these tools on PATH: ngspice 45 (with XSPICE d_cosim and KLU),
 | eurus_sar | the analog macro with the control's ports | cells/eurus_sar.spice |
 | sar_ctrl | SAR control | rtl/sar_ctrl.sv |
 
-The comparator core's leaves (cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn) are drawn in xschem, wired, with the reason for each size beside its device. The DAC's leaves and sar_bias are still typed out by xschem/gen/gen_sch.tcl from the device tables beside it (one table a cell, with the reason for each size), so for those cells the tables are the sources and the .sch files are generated. The levels above the leaves are hand-written SPICE. In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
+Every leaf is drawn in xschem, wired, with the reason for each size beside its device, except the DAC's binary array (dac_array), which xschem/gen/cdac.tcl types out and which is committed beside it. The levels above the leaves are hand-written SPICE. Wire loads are estimated from each net's length and plate area (0.2 fF/um for the bias's metal1) and written as capacitors, in the schematic or the SPICE level that owns the net, because the kit's wire models cannot be used with the combined model library (its mcm1f value is undefined there). In the benches the control runs as Icarus RTL in d_cosim, except in the power and power-down benches, where its Yosys mapping to sky130_fd_sc_hd runs on the kit's cell SPICE.
 
 ## Pins
 

@@ -55,6 +55,13 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | 18 | a model fault on the SNDR row reruns 30 model runs | open | aim the model fault at a one-run project row | not built yet (the model) |
 | 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
 
+## Found while drawing the DAC and bias leaves
+
+| failing case | status | fix | test or run |
+|---|---|---|---|
+| the leaves of cdac (dac_ctl, dac_sw, dac_top) and sar_bias were typed out as grids of unconnected devices | fixed | drawn wired in xschem with each size reason beside its device; the generator keeps only dac_array, a regular array | netgen against the netlists of commit 2ad22bb: "Circuits match uniquely" with no property errors for dac_ctl, dac_sw, dac_array, dac_top and sar_bias (the bias without its new wire loads); a device-by-device comparison of names, models, properties and nets found no difference; adc_dc at tt, ss and ff gave the same six codes as at 2ad22bb, 0 LSB (signoff sim, extracted core, 2026-12-25, commit 7adb0a8) |
+| sar_bias was simulated without estimated wire loads | fixed | ten estimated loads of 2 to 10 fF drawn in the schematic, each with its estimated length | bias_startup at tt, ss and ff: start-up 0.24, 0.33 and 0.20 us, bias current 5.046, 3.400 and 7.595 uA (signoff sim, schematic, 2026-12-25, commit 7adb0a8); both start-up slips still caught |
+
 ## Found while drawing the core
 
 | failing case | status | fix | test or run |
