@@ -2,7 +2,7 @@
 
 TCLSH ?= tclsh
 
-.PHONY: all cells logic layout layout-png review demo test check crossings split flow clean
+.PHONY: all cells logic layout layout-png review demo test check crossings split sine flow clean
 
 all: cells logic layout review
 
@@ -37,6 +37,10 @@ crossings: all
 
 split: all
 	$(TCLSH) scripts/sweep.tcl sweeps/split.toml pd_current adc_dc
+
+# outside ci: 32 conversions of the near-nyquist sine on the whole transistor converter against the model
+sine: all
+	$(TCLSH) scripts/sweep.tcl sweeps/sine.toml model_sine
 
 # the control through the stock openroad flow into build/flow, with its slack, violations and area
 flow:

@@ -28,9 +28,17 @@ proc bench::fill {root template out {params {}}} {
     foreach n $::env(SIGNOFF_NETLIST) {
         lappend text ".include $n"
     }
+    set cells {}
+    foreach n $::env(SIGNOFF_NETLIST) {
+        lappend cells [file tail $n]
+    }
     set found {}
     foreach line [lrange $lines 1 end] {
         if {[regexp {^\.include\s+(\S+)\s*$} $line -> path] && [file pathtype $path] eq "relative"} {
+            # a built cell that the signoff netlist already holds is taken from the netlist
+            if {[string match build/cells/* $path] && [file tail $path] in $cells} {
+                continue
+            }
             set path [file join $root $path]
             if {![file readable $path]} {
                 error "fill: $template includes $path, which is missing"

@@ -73,7 +73,7 @@ module model_bench;
         while (!$feof(fd)) begin
             n = $fscanf(fd, "%f %f %f\n", t, p, q);
             if (n == 3) begin
-                if (pwl_time.size() > 0 && t <= pwl_time[pwl_time.size() - 1])
+                if (pwl_time.size() > 0 && t * 1e9 <= pwl_time[pwl_time.size() - 1])
                     $fatal(1, "model_bench: %s: times must rise", file);
                 pwl_time.push_back(t * 1e9);
                 pwl_p.push_back(p);

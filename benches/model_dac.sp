@@ -8,17 +8,19 @@ model_dac: the macro's two dacs tracking a ramp, then held through code steps an
 .param slope = 3.5meg
 .param vlow = 0.03
 .param vhigh = 1.17
-.param tramp = 250n
+.param tramp = 100n
 .param tturn = {tramp + (vhigh - vlow) / slope}
 .param tsample = {tturn + (vhigh - 0.6) / slope}
 
-* after smp opens: code 0 held, bits 0 to 9 set one every 40 ns (tbits), code 1023 held (thold),
-* then code 512 held (tmiddle) with a 10 fC charge step into each top plate near its end
-.param tbits = {tsample + tc / 2 + 130n}
-.param thold = {tbits + 400n}
-.param tmiddle = {thold + 130n}
-.param tcharge = {tmiddle + 100n}
-.param tend = {tmiddle + 130n}
+* after smp opens: code 512 held for 200 ns, then a carry into each bit at 40 ns intervals
+* (512 + 2^k - 1 to 512 + 2^k for bits 0 to 8, 511 to 512 for bit 9), so that every step is about
+* an lsb with the top plates near vcm; then code 1023 and code 0 held for 200 ns each, with a
+* 10 fC charge step into each top plate near the end
+.param tcode = {tsample + tc / 2}
+.param tpairs = {tcode + 200n}
+.param thigh = {tpairs + 800n}
+.param tlow = {thigh + 200n}
+.param tcharge = {tlow + 150n}
 
 Xvdda vdda 0 bp_supply v={vdd}
 Xvddd vddd 0 bp_supply v={vddd}
@@ -42,17 +44,84 @@ Xsmp smp_src smp bp_rdig
 Xclkc clkc_src clkc bp_rdig
 Xpd pd_src pd bp_rdig
 
-* bit k is set at tbits + 40 ns k; bits 8 to 0 clear again at tmiddle
-Vd9 d9_src 0 pwl(0 0 {tbits + 360n - 100p} 0 {tbits + 360n + 100p} {vddd})
-Vd8 d8_src 0 pwl(0 0 {tbits + 320n - 100p} 0 {tbits + 320n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd7 d7_src 0 pwl(0 0 {tbits + 280n - 100p} 0 {tbits + 280n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd6 d6_src 0 pwl(0 0 {tbits + 240n - 100p} 0 {tbits + 240n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd5 d5_src 0 pwl(0 0 {tbits + 200n - 100p} 0 {tbits + 200n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd4 d4_src 0 pwl(0 0 {tbits + 160n - 100p} 0 {tbits + 160n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd3 d3_src 0 pwl(0 0 {tbits + 120n - 100p} 0 {tbits + 120n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd2 d2_src 0 pwl(0 0 {tbits + 80n - 100p} 0 {tbits + 80n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd1 d1_src 0 pwl(0 0 {tbits + 40n - 100p} 0 {tbits + 40n + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
-Vd0 d0_src 0 pwl(0 0 {tbits - 100p} 0 {tbits + 100p} {vddd} {tmiddle - 100p} {vddd} {tmiddle + 100p} 0)
+* the code, 512 while the bottoms track
+Vd9 d9_src 0 pwl(0 {vddd} {tpairs + 720n - 100p} {vddd} {tpairs + 720n + 100p} 0
++ {tpairs + 760n - 100p} 0 {tpairs + 760n + 100p} {vddd} {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd8 d8_src 0 pwl(0 0 {tpairs + 680n - 100p} 0 {tpairs + 680n + 100p} {vddd}
++ {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd}
++ {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd7 d7_src 0 pwl(0 0 {tpairs + 600n - 100p} 0 {tpairs + 600n + 100p} {vddd}
++ {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0 {tpairs + 720n - 100p} 0
++ {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0
++ {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd6 d6_src 0 pwl(0 0 {tpairs + 520n - 100p} 0 {tpairs + 520n + 100p} {vddd}
++ {tpairs + 600n - 100p} {vddd} {tpairs + 600n + 100p} 0 {tpairs + 640n - 100p} 0
++ {tpairs + 640n + 100p} {vddd} {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0
++ {tpairs + 720n - 100p} 0 {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd}
++ {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd}
++ {tlow + 100p} 0)
+Vd5 d5_src 0 pwl(0 0 {tpairs + 440n - 100p} 0 {tpairs + 440n + 100p} {vddd}
++ {tpairs + 520n - 100p} {vddd} {tpairs + 520n + 100p} 0 {tpairs + 560n - 100p} 0
++ {tpairs + 560n + 100p} {vddd} {tpairs + 600n - 100p} {vddd} {tpairs + 600n + 100p} 0
++ {tpairs + 640n - 100p} 0 {tpairs + 640n + 100p} {vddd} {tpairs + 680n - 100p} {vddd}
++ {tpairs + 680n + 100p} 0 {tpairs + 720n - 100p} 0 {tpairs + 720n + 100p} {vddd}
++ {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd}
++ {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd4 d4_src 0 pwl(0 0 {tpairs + 360n - 100p} 0 {tpairs + 360n + 100p} {vddd}
++ {tpairs + 440n - 100p} {vddd} {tpairs + 440n + 100p} 0 {tpairs + 480n - 100p} 0
++ {tpairs + 480n + 100p} {vddd} {tpairs + 520n - 100p} {vddd} {tpairs + 520n + 100p} 0
++ {tpairs + 560n - 100p} 0 {tpairs + 560n + 100p} {vddd} {tpairs + 600n - 100p} {vddd}
++ {tpairs + 600n + 100p} 0 {tpairs + 640n - 100p} 0 {tpairs + 640n + 100p} {vddd}
++ {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0 {tpairs + 720n - 100p} 0
++ {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0
++ {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd3 d3_src 0 pwl(0 0 {tpairs + 280n - 100p} 0 {tpairs + 280n + 100p} {vddd}
++ {tpairs + 360n - 100p} {vddd} {tpairs + 360n + 100p} 0 {tpairs + 400n - 100p} 0
++ {tpairs + 400n + 100p} {vddd} {tpairs + 440n - 100p} {vddd} {tpairs + 440n + 100p} 0
++ {tpairs + 480n - 100p} 0 {tpairs + 480n + 100p} {vddd} {tpairs + 520n - 100p} {vddd}
++ {tpairs + 520n + 100p} 0 {tpairs + 560n - 100p} 0 {tpairs + 560n + 100p} {vddd}
++ {tpairs + 600n - 100p} {vddd} {tpairs + 600n + 100p} 0 {tpairs + 640n - 100p} 0
++ {tpairs + 640n + 100p} {vddd} {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0
++ {tpairs + 720n - 100p} 0 {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd}
++ {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd}
++ {tlow + 100p} 0)
+Vd2 d2_src 0 pwl(0 0 {tpairs + 200n - 100p} 0 {tpairs + 200n + 100p} {vddd}
++ {tpairs + 280n - 100p} {vddd} {tpairs + 280n + 100p} 0 {tpairs + 320n - 100p} 0
++ {tpairs + 320n + 100p} {vddd} {tpairs + 360n - 100p} {vddd} {tpairs + 360n + 100p} 0
++ {tpairs + 400n - 100p} 0 {tpairs + 400n + 100p} {vddd} {tpairs + 440n - 100p} {vddd}
++ {tpairs + 440n + 100p} 0 {tpairs + 480n - 100p} 0 {tpairs + 480n + 100p} {vddd}
++ {tpairs + 520n - 100p} {vddd} {tpairs + 520n + 100p} 0 {tpairs + 560n - 100p} 0
++ {tpairs + 560n + 100p} {vddd} {tpairs + 600n - 100p} {vddd} {tpairs + 600n + 100p} 0
++ {tpairs + 640n - 100p} 0 {tpairs + 640n + 100p} {vddd} {tpairs + 680n - 100p} {vddd}
++ {tpairs + 680n + 100p} 0 {tpairs + 720n - 100p} 0 {tpairs + 720n + 100p} {vddd}
++ {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd}
++ {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd1 d1_src 0 pwl(0 0 {tpairs + 120n - 100p} 0 {tpairs + 120n + 100p} {vddd}
++ {tpairs + 200n - 100p} {vddd} {tpairs + 200n + 100p} 0 {tpairs + 240n - 100p} 0
++ {tpairs + 240n + 100p} {vddd} {tpairs + 280n - 100p} {vddd} {tpairs + 280n + 100p} 0
++ {tpairs + 320n - 100p} 0 {tpairs + 320n + 100p} {vddd} {tpairs + 360n - 100p} {vddd}
++ {tpairs + 360n + 100p} 0 {tpairs + 400n - 100p} 0 {tpairs + 400n + 100p} {vddd}
++ {tpairs + 440n - 100p} {vddd} {tpairs + 440n + 100p} 0 {tpairs + 480n - 100p} 0
++ {tpairs + 480n + 100p} {vddd} {tpairs + 520n - 100p} {vddd} {tpairs + 520n + 100p} 0
++ {tpairs + 560n - 100p} 0 {tpairs + 560n + 100p} {vddd} {tpairs + 600n - 100p} {vddd}
++ {tpairs + 600n + 100p} 0 {tpairs + 640n - 100p} 0 {tpairs + 640n + 100p} {vddd}
++ {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0 {tpairs + 720n - 100p} 0
++ {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd} {tpairs + 760n + 100p} 0
++ {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd} {tlow + 100p} 0)
+Vd0 d0_src 0 pwl(0 0 {tpairs + 40n - 100p} 0 {tpairs + 40n + 100p} {vddd}
++ {tpairs + 120n - 100p} {vddd} {tpairs + 120n + 100p} 0 {tpairs + 160n - 100p} 0
++ {tpairs + 160n + 100p} {vddd} {tpairs + 200n - 100p} {vddd} {tpairs + 200n + 100p} 0
++ {tpairs + 240n - 100p} 0 {tpairs + 240n + 100p} {vddd} {tpairs + 280n - 100p} {vddd}
++ {tpairs + 280n + 100p} 0 {tpairs + 320n - 100p} 0 {tpairs + 320n + 100p} {vddd}
++ {tpairs + 360n - 100p} {vddd} {tpairs + 360n + 100p} 0 {tpairs + 400n - 100p} 0
++ {tpairs + 400n + 100p} {vddd} {tpairs + 440n - 100p} {vddd} {tpairs + 440n + 100p} 0
++ {tpairs + 480n - 100p} 0 {tpairs + 480n + 100p} {vddd} {tpairs + 520n - 100p} {vddd}
++ {tpairs + 520n + 100p} 0 {tpairs + 560n - 100p} 0 {tpairs + 560n + 100p} {vddd}
++ {tpairs + 600n - 100p} {vddd} {tpairs + 600n + 100p} 0 {tpairs + 640n - 100p} 0
++ {tpairs + 640n + 100p} {vddd} {tpairs + 680n - 100p} {vddd} {tpairs + 680n + 100p} 0
++ {tpairs + 720n - 100p} 0 {tpairs + 720n + 100p} {vddd} {tpairs + 760n - 100p} {vddd}
++ {tpairs + 760n + 100p} 0 {thigh - 100p} 0 {thigh + 100p} {vddd} {tlow - 100p} {vddd}
++ {tlow + 100p} 0)
 Xd9 d9_src dp9 bp_rdig
 Xd8 d8_src dp8 bp_rdig
 Xd7 d7_src dp7 bp_rdig
@@ -79,7 +148,7 @@ option klu
 save sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4
 + xadc.xdacn.b9 xadc.xdacn.b8 xadc.xdacn.b7 xadc.xdacn.b6 xadc.xdacn.b5 xadc.xdacn.b4
-tran 0.5n 1580n 0 1n
+tran 0.5n 2010n 0 1n
 set filetype=binary
 write model_dac.raw sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4

@@ -137,6 +137,10 @@ proc meas::read_codes {file count} {
     set f [open $file]
     set text [read $f]
     close $f
+    # every line is ended by the bench, so a record without a last newline was cut off
+    if {[string index $text end] ne "\n"} {
+        error "read_codes: $file ends inside a line"
+    }
     set codes {}
     set vd {}
     set line 0

@@ -1,30 +1,8 @@
 `timescale 1ns / 1ps
 
-// Real-number model of the analog macro eurus_sar, with its pins in the same order.
-//
-// vinp and vinn are the voltages behind the bench's 1 kOhm sources; the tracking time
-// constant includes that source. Without +model_params=FILE the model is ideal. With it, FILE
-// holds one "name value" pair a line in SI units, and every name below must be given:
-//
-// | name                      | unit   | meaning                                                        |
-// |---------------------------|--------|----------------------------------------------------------------|
-// | weight_p0 .. weight_p9    | 1      | p side bit capacitance over the p top plate's whole capacitance |
-// | weight_pd                 | 1      | p side dummy unit, the same over the whole                      |
-// | weight_n0 .. weight_nd    | 1      | the same for the n side                                         |
-// | ctop_p, ctop_n            | F      | whole capacitance of each top plate, for its kT/C              |
-// | temperature               | K      |                                                                |
-// | track_p_tau0, _tau1, _tau2| s, s/V, s/V^2 | p side tracking, tau(v) = tau0 + tau1 (v - 0.6) + tau2 (v - 0.6)^2 |
-// | track_n_tau0 .. _tau2     |        | the same for the n side                                         |
-// | aperture                  | s      | smpt falling at the pin to the instant the charge is held      |
-// | leak_p_v0 .. leak_p_v2    | V      | p top-plate voltages of its leak table, rising                 |
-// | leak_p_rate0 .. 2         | V/s    | p top-plate drift at those voltages, linear between, held beyond |
-// | leak_n_v0 .. 2, _rate0 .. 2 |      | the same for the n side                                         |
-// | offset                    | V      | comparator offset after auto-zero: the inp - inn where cmp flips |
-// | noise                     | V rms  | comparator input-referred noise, preamplifier, storage and latch |
-// | delay_t0                  | s      | decision delay at 1 V of overdrive                             |
-// | delay_tau                 | s      | regeneration time constant: delay = delay_t0 + delay_tau ln(1 V / od) |
-//
-// Random draws (kT/C of each sample, comparator noise of each decision) start from +model_seed=N.
+// vinp and vinn are the sources behind the bench's 1 kOhm resistors, which the tracking time
+// constants include. Without +model_params=FILE the model is ideal; FILE holds "name value" lines
+// in SI units, each name read below exactly once.
 
 module eurus_sar_model (
     input  real        vdda, vssa, vddd, vssd,
@@ -39,15 +17,17 @@ module eurus_sar_model (
     localparam int  LIMIT = 64;
 
     // parameters, ideal unless read from the file
-    real weight_p [0:9];
+    real weight_p [0:9];        // bit capacitance over the whole top-plate capacitance
     real weight_n [0:9];
-    real weight_pd, weight_nd;
-    real ctop_p, ctop_n, temperature;
-    real tau [0:1][0:2];        // side (0 p, 1 n), coefficient
-    real aperture;
-    real level [0:1][0:2];      // side, point
-    real rate [0:1][0:2];
-    real offset, noise, delay_t0, delay_tau;
+    real weight_pd, weight_nd;  // dummy units
+    real ctop_p, ctop_n;        // F, whole top-plate capacitance, for kT/C
+    real temperature;           // K
+    real tau [0:1][0:2];        // s, s/V, s/V^2 of tau(v) for side 0 (p) and 1 (n)
+    real level [0:1][0:2];      // V, rising top-plate levels of the leak table
+    real rate [0:1][0:2];       // V/s, drift at those levels, linear between, held beyond
+    real offset;                // V, inp - inn where cmp flips, after auto-zero
+    real noise;                 // V rms, input-referred
+    real delay_t0, delay_tau;   // s, delay = delay_t0 + delay_tau ln(1 V / overdrive)
     bit  ideal;
 
     integer seed;
@@ -106,7 +86,6 @@ module eurus_sar_model (
             rate[0][k] = take($sformatf("leak_p_rate%0d", k));
             rate[1][k] = take($sformatf("leak_n_rate%0d", k));
         end
-        aperture = take("aperture");
         offset = take("offset");
         noise = take("noise");
         delay_t0 = take("delay_t0");
@@ -139,7 +118,6 @@ module eurus_sar_model (
             level[0][k] = k;
             level[1][k] = k;
         end
-        aperture = 0.0;
         offset = 0.0;
         noise = 0.0;
         delay_t0 = 1e-9;
@@ -249,7 +227,6 @@ module eurus_sar_model (
 
     always @(negedge smpt) begin
         if (smp === 1'b1) begin
-            if (aperture > 0.0) #(aperture * 1e9);
             if (ideal) begin
                 bottom_p = vinp;
                 bottom_n = vinn;
