@@ -208,11 +208,13 @@ proc model::all {root dir vddd temp} {
     set vos [model::offset $root $dir $vddd]
     dict set params offset $vos
     model::took offset start
-    dict for {name value} [model::delay $root $dir $vos] {
+    set delay [model::delay $root $dir $vos]
+    dict for {name value} $delay {
         if {$name ne "delay_1mv"} {
             dict set params $name $value
         }
     }
+    puts [format "tcq_1mv_ns = %.4f" [expr {[dict get $delay delay_1mv] * 1e9}]]
     model::took delay start
     dict set params noise [model::noise $root $dir]
     model::took noise start

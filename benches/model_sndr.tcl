@@ -43,6 +43,6 @@ if {[catch {
     exit 1
 }
 
-puts [format "vn_in_mv = %.4f" [expr {[dict get $params noise] * 1e3}]]
-puts [format "vos_mv = %.4f" [expr {[dict get $params offset] * 1e3}]]
+puts [format "noise_estimate_mv = %.4f" [expr {[dict get $params noise] * 1e3}]]
+puts [format "vos_az_mv = %.4f" [expr {[dict get $params offset] * 1e3}]]
 puts [format "sndr_db = %.3f" $sndr]
