@@ -61,3 +61,30 @@ proc bench::fill {root template out {params {}}} {
     close $f
     return $out
 }
+
+# the points of the deck's pwl source NAME as {time value ...} in SI units; continuation lines are
+# joined, and a token that is no number with an optional scale letter fails
+proc bench::pwl {deck name} {
+    if {![file readable $deck]} {
+        error "pwl: no deck $deck"
+    }
+    set f [open $deck]
+    set text [read $f]
+    close $f
+    regsub -all {\n\+} $text " " text
+    if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\s*\\((\[^)\]*)\\)" $text -> body]} {
+        error "pwl: no pwl source $name in $deck"
+    }
+    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
+    set points {}
+    foreach token $body {
+        if {![regexp {^([-+0-9.eE]+)([fpnum]?)$} $token -> number unit] || ![string is double -strict $number]} {
+            error "pwl: $name: '$token' is no number"
+        }
+        lappend points [expr {$unit eq "" ? $number : $number * [dict get $scale $unit]}]
+    }
+    if {[llength $points] % 2 || [llength $points] < 4} {
+        error "pwl: $name: [llength $points] values are no list of points"
+    }
+    return $points
+}

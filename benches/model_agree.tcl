@@ -11,30 +11,6 @@ if {[lindex $argv 0] eq "sine"} {
 source [file join $root benches model_params.tcl]
 source [file join $root meas codes.tcl]
 
-# the deck's pwl source NAME as {time value ...}, values in SI units
-proc pwl_of {deck name} {
-    set f [open $deck]
-    set text [read $f]
-    close $f
-    regsub -all {\n\+} $text " " text
-    if {![regexp -nocase -line "^$name\\s+\\S+\\s+\\S+\\s+pwl\\s*\\((\[^)\]*)\\)" $text -> body]} {
-        error "no pwl source $name in $deck"
-    }
-    set scale {f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3}
-    set points {}
-    foreach token $body {
-        if {[regexp {^([-+0-9.eE]+)([fpnum]?)$} $token -> number unit] && [string is double -strict $number]} {
-            lappend points [expr {$unit eq "" ? $number : $number * [dict get $scale $unit]}]
-        } else {
-            error "pwl $name: '$token' is no number"
-        }
-    }
-    if {[llength $points] % 2 || [llength $points] < 4} {
-        error "pwl $name: [llength $points] values are no list of points"
-    }
-    return $points
-}
-
 if {[catch {
     lassign [bench::environment model_agree {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDDD SIGNOFF_TEMP}] \
         header netlist dir vddd temp
@@ -72,8 +48,8 @@ if {[catch {
     if {$deck eq "adc_sine"} {
         lappend arguments +frequency=[expr {1e6 * 2029 / 4096}] +amplitude=[expr {1.2 * 10 ** (-0.5 / 20)}] +common=0.6
     } else {
-        set inp [pwl_of [file join $dir $deck.sp] Vinp]
-        set inn [pwl_of [file join $dir $deck.sp] Vinn]
+        set inp [bench::pwl [file join $dir $deck.sp] Vinp]
+        set inn [bench::pwl [file join $dir $deck.sp] Vinn]
         set f [open [file join $dir inputs.pwl] w]
         foreach {time p} $inp {
             puts $f "$time $p [meas::at [dict keys $inn] [dict values $inn] $time]"
