@@ -113,7 +113,12 @@ module model_bench;
     int codes_fd;
     real vd_sampled;
 
-    always @(negedge smpt_pin) if (smp_pin) vd_sampled = vinp - vinn;
+    // the input at the sample instant itself, not the last step before it
+    always @(negedge smpt_pin)
+        if (smp_pin) begin
+            drive();
+            vd_sampled = vinp - vinn;
+        end
 
     always @(posedge done) begin
         #1;

@@ -135,7 +135,7 @@ module eurus_sar_model (
     end
 
     // tracking: each side's bottom plates follow their input through tau(v). The input is taken
-    // as held between its changes, so the plates are advanced at each change and at the sample.
+    // as a straight line between the values the bench gives, and the plates are advanced at each.
     real bottom_p, bottom_n;
     real input_p, input_n;
     real tracked_at;
@@ -146,17 +146,20 @@ module eurus_sar_model (
         return tau[side][0] + tau[side][1] * x + tau[side][2] * x * x;
     endfunction
 
-    function real follow(input real bottom, input real target, input real t, input real dt);
+    // first-order response over dt to an input ramping from start to target
+    function real follow(input real bottom, input real start, input real target, input real t, input real dt);
+        real slope;
         if (t <= 0.0) return target;
-        return target + (bottom - target) * $exp(-dt / t);
+        slope = (target - start) / dt;
+        return target - slope * t + (bottom - start + slope * t) * $exp(-dt / t);
     endfunction
 
     task track();
         real dt;
         dt = ($realtime - tracked_at) * 1e-9;
         if (dt > 0.0) begin
-            bottom_p = follow(bottom_p, input_p, time_constant(0, bottom_p), dt);
-            bottom_n = follow(bottom_n, input_n, time_constant(1, bottom_n), dt);
+            bottom_p = follow(bottom_p, input_p, vinp, time_constant(0, bottom_p), dt);
+            bottom_n = follow(bottom_n, input_n, vinn, time_constant(1, bottom_n), dt);
         end
         tracked_at = $realtime;
         input_p = vinp;
@@ -225,7 +228,9 @@ module eurus_sar_model (
         return sigma * $itor($dist_normal(seed, 0, 1000000)) * 1e-6;
     endfunction
 
+    // the sample waits for any input the bench gives at this same instant
     always @(negedge smpt) begin
+        #0;
         if (smp === 1'b1) begin
             if (ideal) begin
                 bottom_p = vinp;
