@@ -38,6 +38,7 @@ if {[catch {
 
     # the model on the same source waveforms, with this corner's parameters
     set params [model::all $root $dir $vddd $temp]
+    set start [clock milliseconds]
     model::write $params [file join $dir model.params]
     set image [file join $dir model_bench.vvp]
     exec iverilog -g2012 -Wall -s model_bench -o $image \
