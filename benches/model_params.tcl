@@ -192,11 +192,18 @@ proc model::delay {root dir vos} {
     return [list delay_t0 $t0 delay_tau $tau delay_1mv [expr {$t0 + $tau * log(1e3)}]]
 }
 
-# input-referred noise from cmp_noise: an estimate from .noise (preamplifier, doubled for the
-# stored sample, and kT/C of the storage capacitors)
+# input-referred noise, an estimate from .noise: cmp_noise's preamplifier (doubled for the stored
+# sample) and kT/C of the storage capacitors, and the latch's own noise over its integration time
+# (latch_noise, on the latch's schematic) referred back through the preamplifier's gain and beta
 proc model::noise {root dir} {
     set text [model::spice $root $dir cmp_noise]
-    return [expr {[model::printed $text vn_in_mv] * 1e-3}]
+    set comparator [expr {[model::printed $text vn_in_mv] * 1e-3}]
+    set gain [expr {[model::printed $text a_pre] * [model::printed $text beta]}]
+    set text [model::spice $root $dir latch_noise]
+    set latch [expr {[model::printed $text latch_noise_mv] * 1e-3 / $gain}]
+    puts [format "noise_preamp_estimate_mv = %.4f" [expr {$comparator * 1e3}]]
+    puts [format "noise_latch_estimate_mv = %.4f" [expr {$latch * 1e3}]]
+    return [expr {sqrt($comparator ** 2 + $latch ** 2)}]
 }
 
 # every parameter of the model; the corner's temperature from signoff

@@ -102,6 +102,22 @@ Figures are from dac_settle on the schematic (signoff sim, 2026-12-25) unless a 
 | dac_settle took 137 s at ss, over its 120 s aim | the DAC grew to about 500 devices a side, and other runs shared the machine | the deck uses the KLU solver; a run at ss takes 80 s on a quiet machine and up to 140 s beside three other simulations |
 | signoff left the tracking row unmeasured ("seems not to be printed in mV") | the figure, 0.0118 mV, lies far below its 0.59 mV bar, which signoff reads as a missing unit prefix | the bench lists track_err_mv in as_printed |
 
+## Model (model/eurus_sar_model.sv, model_sndr, model_agree)
+
+Figures are from the model's benches on the extracted core (signoff sim, 2026-12-25) unless a line names another run.
+
+| what failed | cause | fix |
+|---|---|---|
+| The model's SNDR was 56.1 to 56.3 dB at tt with mismatch | the bit weights came from single-bit steps that swing the top plate by up to 0.55 V, where its parasitic capacitance differs, so the MSB read 0.6% short | weights from carry steps (512 + 2^k - 1 to 512 + 2^k), each about one LSB near VCM, as in a decision: 60.4 dB |
+| Bit 0's step was off by up to 7% on one side | a line was fitted 40 ns after the 0 to 512 step, while the reference pin was still recovering | code 512 is held 200 ns first, and each level is read 39 ns after its edge |
+| The delay bench gave no value in 7 of 10 samples | the SR latch started high, so the first trial did not move cmp | a leading trial sets cmp low |
+| The leak at mid code read -1.2 mV/us at tt | its window began while the plate was still settling | the windows start 50 to 90 ns after each code change |
+| model_agree stopped at its first input | the bench's pwl reader compared seconds with nanoseconds | one unit in model_bench.sv |
+| The code reader accepted a record cut in the middle of a line | no check on the last line | a record must end in a newline (tests/test_sndr.tcl) |
+| In the first `make sine`, 3 of 32 codes were 2 LSB from the transistors' | the model held its input between the bench's 2 ns points, about 1 ns of lag at the sine's steepest samples | the exact first-order response to a ramp between points, with the input taken at the sample instant |
+| A one-unit slip in bit 8 (255 units) moved the model's SNDR at tt only to 56.4 dB | the slip is worth 0.5 LSB of DNL | the planted slip gives bit 8 bit 7's count, which the row catches by far (16.2 dB) |
+| reltol 1e-3 in model_dac, tried for time, moved the bit weights by up to 0.5% | the weights are differences of top-plate levels a millivolt apart | reltol stays at the configuration's 1e-4 |
+
 ## Measurement tests
 
 | what failed | cause | fix |

@@ -6,14 +6,14 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | # | failing case | severity | fix | test or run |
 |---|---|---|---|---|
-| 1 | auto-zero after the sample instant stores the input's slew as offset | high | az opens at cycle 3 rise while smpt still holds both top plates at VCM; smpt opens at cycle 3 fall; the bottoms leave VIN at cycle 4 rise (rtl/sar_ctrl.sv) | adc_ramp, a project row at tt: two conversions of a 3.5 V/us ramp through zero, with 3 mismatch samples; az_top_imbalance at every corner; the transistor sine run against the model is not built yet |
+| 1 | auto-zero after the sample instant stores the input's slew as offset | high | az opens at cycle 3 rise while smpt still holds both top plates at VCM; smpt opens at cycle 3 fall; the bottoms leave VIN at cycle 4 rise (rtl/sar_ctrl.sv) | adc_ramp, a project row at tt: two conversions of a 3.5 V/us ramp through zero, with 3 mismatch samples; az_top_imbalance at every corner; sar_bench checks in every frame that az opens at least a quarter cycle before smpt and smpt while the bottoms are on VIN; `make sine` runs the transistor converter on the near-Nyquist sine against the model: 32 conversions at tt, 20 codes equal and 12 one LSB apart (extracted core, 2026-12-25, commit df0f161) |
 | 2 | no headroom for the preamplifier pair at CM 0.2 V, ff, 125 C | high | pfet_01v8_lvt pair in a well tied to VDDA, nfet_01v8_lvt diode loads, cross-coupled sinks beside them | cmp_gain at every corner prints the gain at CM 0.2, 0.4 and 0.6 V, held by the project rows preamp_gain (at least 4) and preamp_gain_spread (at most 10%); cmp_offset at CM 0.2 and 0.6 V at ss and ff |
 | 3 | the start-up fights the power-down clamps | high | pd opens the injector through a series device and holds its gate low through the NOR; the sense node is re-armed low, not forced to the running state, because nothing would discharge it after release and the bias would not start again; nothing flows, since the sense device is off in power-down | pd_current at every corner; bias_startup releases pd and times the restart |
-| 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_sense_cap_oversized (a slow start, 6 us at tt, which the bench times and the row fails); the planted fault startup_injector_gate_grounded leaves the bias at zero, so the bench gives no figure, which signoff counts as a crash and not a catch: a listed miss on signoff/pending |
-| 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); the leak in the model's DAC bench is not built yet |
-| 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | split-supply runs of pd_current and adc_dc, outside CI: not built yet |
-| 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches | not built yet (the model) |
-| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | not built yet (model_sndr) |
+| 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_sense_cap_oversized (a slow start, 6 us at tt, which the bench times and the row fails); amended after the first landing: a bias that never settles now prints its whole window as the figure, and the planted fault startup_injector_gate_grounded is caught (case 4 of the review of the whole converter) |
+| 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); model_dac, one of model_sndr's block benches, measures each top plate's drift at three levels: 2.6 mV/us for the p plate at -0.15 V at ff, 125 C, about 0.07 LSB a trial (signoff sim model_sndr --corner ff, 2026-12-25, commit 8aa39f8), and the model integrates it over the conversion |
+| 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with VDDA and VDDD at opposite ends of their range, outside CI: codes within 1 LSB and 0.61 to 1.11 uA from VDDA in power-down (extracted core, 2026-12-25, commit 2ad22bb; docs/crossings.md) |
+| 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches at the corner and mismatch sample of the run: bit weights from carry steps of both DAC sides, tracking time constant against input level through the 1 kOhm source, top-plate leak, offset by the same bisection as cmp_offset, the delay curve from one transient with eight overdrives, and noise from cmp_noise plus the latch's own noise (latch_noise), both estimates from .noise | model_sndr at 10 samples at each corner in CI; model_agree at each corner on the six DC inputs; model_sndr prints every parameter it used in its log |
+| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: 60.4 dB at tt, 60.3 dB at ss and 59.5 dB at ff with two samples each (signoff sim model_sndr --samples 2, 2026-12-25, commits 3c2e308 and 8aa39f8), against 59.7 dB budgeted; sndr and sndr_stretch in CI |
 | 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
 | 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session | CI's time per bench in the README |
 | 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
@@ -23,7 +23,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
-| 1 | a slewing input unbalances the top plates when az opens | fixed | smpt is 0.9 kOhm (tau 2.4 ns on 2.7 pF); a 3.5 V/us input leaves the plates 6.0 mV apart at tt and 8.5 mV at ss when az opens (signoff sim adc_ramp, schematic, 2026-12-25), inside the preamplifier's linear range | az_top_imbalance, a project row at every corner (at most 10 mV, from adc_ramp); adc_ramp runs with 3 mismatch samples, so the comparator has a residual offset and the DAC real bit weights (1 LSB at tt and ss); the transistor sine run against the model is not built yet |
+| 1 | a slewing input unbalances the top plates when az opens | fixed | smpt is 0.9 kOhm (tau 2.4 ns on 2.7 pF); a 3.5 V/us input leaves the plates 6.0 mV apart at tt and 8.5 mV at ss when az opens (signoff sim adc_ramp, schematic, 2026-12-25), inside the preamplifier's linear range | az_top_imbalance, a project row at every corner (at most 10 mV, from adc_ramp); adc_ramp runs with 3 mismatch samples, so the comparator has a residual offset and the DAC real bit weights (1 LSB at tt and ss); `make sine`, the transistor converter against the model on the near-Nyquist sine (32 conversions at tt, none more than 1 LSB apart, commit df0f161) |
 | 2 | offset bisection redraws the mismatch at each step | fixed | every step moves the input source with alter and runs the transient again without reset, in one ngspice session | cmp_offset repeats one input and requires the same margin (the same to the microvolt in all 270 samples of the CI run of 2026-12-25 at 07bd59c); tests/test_bisect.tcl |
 
 ## Found in design
@@ -51,9 +51,17 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
 | 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
-| 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the README |
-| 18 | a model fault on the SNDR row reruns 30 model runs | open | aim the model fault at a one-run project row | not built yet (the model) |
+| 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the datasheet's verification section; sar_bench builds the control with the product's 80-cycle wait and requires the first DONE on the 82nd rising edge after each release of RST_N or PD |
+| 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); in CI, signoff run signoff/eurus_sar.toml |
 | 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
+
+## The control and the model
+
+| failing case | status | fix | test or run |
+|---|---|---|---|
+| a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
+| the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
+| the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
 
 ## Found while drawing the DAC and bias leaves
 
