@@ -168,7 +168,7 @@ proc model::delay {root dir vos} {
     set first [meas::cross $t $clk $half rise 0]
     set after [expr {$first + $tper / 2}]
     if {[meas::at $t $out $after] > $half} {
-        error "model_delay: the first trial left cmp high"
+        return -code error -errorcode {MODEL COMPARATOR} "model_delay: the first trial left cmp high"
     }
     set xs {}
     set ys {}
@@ -177,12 +177,14 @@ proc model::delay {root dir vos} {
         set edge [meas::cross $t $clk $half rise $after]
         set after [expr {$edge + $tper / 2}]
         if {[catch {meas::cross $t $out $half either $edge} tc] || $tc > $edge + $tper / 2} {
-            error "model_delay: no decision within half a cycle at [expr {$od * 1e3}] mV of overdrive"
+            return -code error -errorcode {MODEL COMPARATOR} \
+                "model_delay: no decision within half a cycle at [expr {$od * 1e3}] mV of overdrive"
         }
         set want [expr {$k % 2 == 0 ? "rise" : "fall"}]
         set got [expr {[meas::at $t $out [expr {$tc + 0.5e-9}]] > $half ? "rise" : "fall"}]
         if {$got ne $want} {
-            error "model_delay: cmp went the wrong way ($got) at [expr {$od * 1e3}] mV of overdrive"
+            return -code error -errorcode {MODEL COMPARATOR} \
+                "model_delay: cmp went the wrong way ($got) at [expr {$od * 1e3}] mV of overdrive"
         }
         lappend xs [expr {log(1.0 / $od)}]
         lappend ys [expr {$tc - $edge}]

@@ -38,7 +38,14 @@ if {[catch {
         lappend levels [expr {($code - 511.5) * $lsb}]
     }
     set sndr [meas::sndr $levels $cycles]
-} message]} {
+} message options]} {
+    # a comparator that misses or inverts a decision in its delay bench cannot be described by the
+    # model, and the converter would miss codes with it: the run prints 0 dB, which fails the row
+    if {[dict get $options -errorcode] eq {MODEL COMPARATOR}} {
+        puts "model_sndr: $message"
+        puts "sndr_db = 0.000"
+        exit 0
+    }
     puts stderr "model_sndr: $message"
     exit 1
 }

@@ -154,3 +154,70 @@ set yrange \[-2.5:2.5\]
 set xrange \[-1.2:1.2\]
 set title 'six dc conversions, whole converter with the extracted core'
 plot [join $lines {, }], 2 with lines lc rgb 'red' dt 2 title 'limit', -2 with lines lc rgb 'red' dt 2 notitle" docs/plot_codes.png
+
+# the model's output spectrum at its worst run: the lowest sndr_db of every model_sndr folder
+proc fft {re im} {
+    set n [llength $re]
+    if {$n == 1} { return [list $re $im] }
+    set even_re {}; set even_im {}; set odd_re {}; set odd_im {}
+    foreach {a b} $re {c d} $im {
+        lappend even_re $a; lappend odd_re $b
+        lappend even_im $c; lappend odd_im $d
+    }
+    lassign [fft $even_re $even_im] er ei
+    lassign [fft $odd_re $odd_im] or oi
+    set out_re [lrepeat $n 0.0]
+    set out_im [lrepeat $n 0.0]
+    set half [expr {$n / 2}]
+    for {set k 0} {$k < $half} {incr k} {
+        set angle [expr {-2.0 * acos(-1) * $k / $n}]
+        set c [expr {cos($angle)}]
+        set s [expr {sin($angle)}]
+        set xr [lindex $or $k]
+        set xi [lindex $oi $k]
+        set tr [expr {$c * $xr - $s * $xi}]
+        set ti [expr {$c * $xi + $s * $xr}]
+        lset out_re $k [expr {[lindex $er $k] + $tr}]
+        lset out_im $k [expr {[lindex $ei $k] + $ti}]
+        lset out_re [expr {$k + $half}] [expr {[lindex $er $k] - $tr}]
+        lset out_im [expr {$k + $half}] [expr {[lindex $ei $k] - $ti}]
+    }
+    return [list $out_re $out_im]
+}
+
+set worst ""
+foreach folder [glob -nocomplain -directory [file join $runs model_sndr] *] {
+    set sndr [figure [file join $folder command.log] sndr_db]
+    # a run whose comparator failed its delay bench has no codes, only its failing figure
+    if {![file exists [file join $folder codes.txt]]} {
+        if {![regexp -line {^model_sndr: model_delay: } [slurp [file join $folder command.log]]]} {
+            fail "$folder has no codes.txt"
+        }
+        continue
+    }
+    if {$worst eq "" || $sndr < [lindex $worst 1]} { set worst [list $folder $sndr] }
+}
+if {$worst eq ""} { fail "no model_sndr runs in $runs" }
+lassign $worst folder sndr
+set codes {}
+foreach line [split [string trim [slurp [file join $folder codes.txt]]] \n] {
+    lappend codes [expr {[lindex $line 0] - 511.5}]
+}
+set count [llength $codes]
+if {$count != 4096} { fail "$folder/codes.txt holds $count codes, not 4096" }
+lassign [fft $codes [lrepeat $count 0.0]] re im
+set full [expr {(512.0 * $count / 2) ** 2}]
+set rows {}
+for {set k 1} {$k <= $count / 2} {incr k} {
+    set power [expr {([lindex $re $k] ** 2 + [lindex $im $k] ** 2) / $full}]
+    lappend rows [format "%.4f %.2f" [expr {1e3 * $k / $count}] [expr {10 * log10(max($power, 1e-20))}]]
+}
+write_data [file join $work spectrum.dat] $rows
+set name [file tail $folder]
+gnuplot "set xlabel 'frequency (kHz)'
+set ylabel 'power (dBFS)'
+set yrange \[-140:5\]
+set xrange \[0:500\]
+set title 'model, $name, 4096 conversions at 1 MS/s, 495.4 kHz at -0.5 dBFS: SNDR [format %.1f $sndr] dB'
+set title noenhanced
+plot '$work/spectrum.dat' using 1:2 with lines lw 1 notitle" docs/plot_spectrum.png

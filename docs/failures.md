@@ -118,6 +118,18 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | A one-unit slip in bit 8 (255 units) moved the model's SNDR at tt only to 56.4 dB | the slip is worth 0.5 LSB of DNL | the planted slip gives bit 8 bit 7's count, which the row catches by far (16.2 dB) |
 | reltol 1e-3 in model_dac, tried for time, moved the bit weights by up to 0.5% | the weights are differences of top-plate levels a millivolt apart | reltol stays at the configuration's 1e-4 |
 
+## Comparator memory with mismatch
+
+| what failed | cause | fix |
+|---|---|---|
+| In the model's delay bench at tt and at ss the comparator of mismatch sample 10 decided a 10 mV trial after a -30 mV one wrongly, and the run gave no figure | that sample's preamplifier has a gain near balance of 12 to 13 at tt and 16 to 20 at ss, against 5.3 to 5.5 for the other samples (the cross-coupled sinks' current against the diodes' moved by mismatch, a ratio nearer 1), so its output pole is about three times slower and the last trial and the latch's kick are still on lp - ln at the decision (0.17 of the last trial's step, fitted from lp - ln before each decision) | not mended (three attempts below); a comparator that misses or inverts a decision in the delay bench now prints 0 dB, which fails the sndr row |
+| With mismatch at ss, adc_dc gave 415, 608, 783 and 240 for 419, 604, 788 and 235 in 7 of 10 samples, 4 to 5 LSB off, while the nominal ss codes are exact (signoff sim adc_dc --corner ss --samples 10, extracted core, 2026-12-26, commit 97d5b74) | the same memory: at 604 the bit-5 trial sees -4 LSB after +28 LSB and decides high | not mended; the model has no term for it (a fitted memory and kick, tried, were not stable between fit windows: -32% to +36%), so its SNDR at ss is optimistic for such samples |
+| Attempt 1: the preamplifier's tail doubled (eight fingers of 4/1) | settles twice as fast, and sample 10 decided every trial of the delay bench right | the gain at ff, 125 C, 1.62 V, CM 0.2 V fell from 4.40 to 3.77 and its spread over CM rose to 16% (rows at least 4 and at most 10%): the loads and the pair lose headroom |
+| Attempt 2: the tail doubled and the loads twice as wide (0.84/0.5) | lower load Vgs for the headroom | gain 3.52 at ff, 1.62 V, CM 0.2 V, and sample 10 still wrong at 10 mV |
+| Attempt 3: loads of four times the area (0.84/1, same W/L) | mismatch of the sink-to-diode ratio halves: sample 10's gain 17 to 8.3, nominal unchanged (5.40) | their gate capacitance slows the output, and sample 10 decided the -30 mV trial wrongly |
+
+The three attempts were made on the extracted netlist of commit 97d5b74 with the preamplifier's devices edited, at ss with the mismatch of sample 10 (a DC sweep for the gain and the model's delay transient), 2026-12-26. The fix needs a faster preamplifier at the same headroom, which diode loads at CM 0.2 V on a 1.62 V supply do not leave; the second preamplifier stage of the later macro is the place for it.
+
 ## Measurement tests
 
 | what failed | cause | fix |
