@@ -148,7 +148,7 @@ option klu
 save sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4
 + xadc.xdacn.b9 xadc.xdacn.b8 xadc.xdacn.b7 xadc.xdacn.b6 xadc.xdacn.b5 xadc.xdacn.b4
-tran 0.5n 2010n 0 1n
+tran 0.5n 2010n 0 2n
 set filetype=binary
 write model_dac.raw sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4

@@ -146,7 +146,8 @@ foreach corner $corners {
 set lines {}
 foreach corner $corners {
     write_data [file join $work codes_$corner.dat] [lsearch -all -inline -index 0 $rows $corner]
-    lappend lines "'$work/codes_$corner.dat' using 2:3 with impulses lw 3 title '$corner', '' using 2:3 with points pt 7 notitle"
+    set colour [dict get {tt #9400d3 ss #009e73 ff #56b4e9} $corner]
+    lappend lines "'$work/codes_$corner.dat' using 2:3 with impulses lw 3 lc rgb '$colour' title '$corner', '' using 2:3 with points pt 7 lc rgb '$colour' notitle"
 }
 gnuplot "set xlabel 'differential input (V)'
 set ylabel 'code - ideal (LSB)'

@@ -78,24 +78,62 @@ The two supplies are independent within their range. VREF and VCM are driven fro
 
 ## Electrical characteristics
 
-Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Mismatch figures are the sigma of 30 fixed-seed samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), worst common mode given. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Figures are from the CI run named in Verification.
+Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Offset figures are over 30 fixed-seed mismatch samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), and the SNDR over 10 samples at each corner. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Every figure is from the CI run of 2026-12-26 at commit ea436bd (Verification).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
 | resolution | | | 10 | | bit | |
 | conversion rate | CLK 16 MHz | | 1 | | MS/s | |
-| DC code error, worst of six inputs | Vd = ±1.08, ±0.648, ±0.216 V through 1 kOhm | | 0 | 0 | LSB | whole converter, extracted core |
-| comparator offset after auto-zero, sigma | CM 0.2 to 0.6 V | 0.56 | 0.62 | 0.73 | mV | extracted core |
-| comparator offset after auto-zero, mean | CM 0.2 to 0.6 V | -0.42 | -0.17 | -0.17 | mV | extracted core |
-| comparator offset before auto-zero, sigma | CM 0.2 to 0.6 V | 4.23 | 4.58 | 4.89 | mV | extracted core |
+| SNDR | 495.4 kHz, -0.5 dBFS, lowest sample of each corner | 0 (sample 10 at tt and ss) | 60.20 | 60.52 | dB | model |
+| SNDR, without the failing sample | as above | 59.18 | 60.20 | 60.52 | dB | model |
+| SNDR without mismatch | tt | | 60.31 | | dB | model |
+| DC code error, worst of six inputs | Vd = ±1.08, ±0.648, ±0.216 V through 1 kOhm, no mismatch | | 0 | 0 | LSB | whole converter, extracted core |
+| model against transistors | the same six inputs | 0 | 1 | 1 | LSB | model and whole converter |
+| comparator offset after auto-zero, sigma | worst CM | 0.56 | 0.61 | 0.72 | mV | extracted core |
+| comparator offset after auto-zero, mean | | -0.41 | -0.17 | -0.17 | mV | extracted core |
+| comparator offset before auto-zero, sigma | worst CM | 4.23 | 4.59 | 4.89 | mV | extracted core |
 | comparator delay, clkc to cmp | 1 mV overdrive, worse polarity | 1.83 | 2.57 | 3.92 | ns | extracted core |
 | comparator input noise | estimate from .noise of the preamplifier plus kT/C of the storage capacitors | 0.22 | 0.28 | 0.37 | mV rms | extracted core, estimate |
-| preamplifier gain, lowest over CM | | 4.74 | 5.16 | 5.38 | | extracted core |
+| latch's own noise at the comparator input | estimate from .noise over the latch's integration time | | 0.07 | | mV rms | latch schematic, estimate |
+| preamplifier gain, lowest over CM | | 4.74 | 5.16 | 5.39 | | extracted core |
+| preamplifier gain change over CM | | 2.5 | 2.5 | 4.3 | % | extracted core |
 | DAC tracking error at the sample instant | worst input and previous code | 0.011 | 0.037 | 0.090 | mV | schematic DAC |
-| total power | 1 MS/s, tt | | 94.8 | | uW | whole converter, extracted core, control at gate level |
+| DAC settled before the latch clock | | 14.0 | 19.1 | 20.1 | ns | schematic DAC |
+| total power | 1 MS/s | | 94.8 | | uW | whole converter, extracted core, control at gate level |
 | VDDA current in power-down | | 0.0001 | 0.0018 | 1.11 | uA | whole converter, extracted core |
-| bias start-up | after a 1 us or 100 us supply ramp and after PD release, to within 2% | 0.19 | 0.23 | 0.32 | us | schematic |
+| bias start-up | after a 1 us or 100 us supply ramp and after PD release, to within 2% | 0.20 | 0.24 | 0.33 | us | schematic |
 | bias current ib_pre | | 3.40 | 5.05 | 7.60 | uA | schematic |
+
+The latch noise figure is from the model_sndr run at tt without mismatch. The typ of the model agreement is the tt run (604 against 603 at Vd = +0.216 V), as is ff's, and ss agrees on every code.
+
+## The model and the SNDR
+
+The SNDR is shown by a real-number model of the analog macro (model/eurus_sar_model.sv), run with the control's RTL in Icarus on 4096 conversions of a coherent 495.4 kHz sine (bin 2029) at -0.5 dBFS. Its parameters come from block simulations that each model_sndr run makes at its own corner and mismatch sample, on the extracted comparator core:
+
+| parameter | from |
+|---|---|
+| bit weights of both DAC sides | carry steps of about one LSB near VCM (model_dac) |
+| top-plate capacitance, for kT/C | a 10 fC test charge into each top plate (model_dac) |
+| tracking time constant against input level | a ramp through the 1 kOhm source (model_dac) |
+| top-plate leak at three levels | code holds (model_dac) |
+| comparator offset after auto-zero | the bisection of cmp_offset at CM 0.4 V |
+| decision delay against overdrive | one transient with eight overdrives from 100 to 0.2 mV (model_delay) |
+| comparator noise, an estimate from .noise | cmp_noise, and latch_noise for the StrongARM's pair over its integration time, referred to the input |
+
+Each run prints the parameters it used in its log. model_agree runs the model and the whole transistor converter on the six DC inputs at each corner.
+
+The model has no term for a comparator that still holds part of its last trial at a decision. With the mismatch of sample 10 the preamplifier's gain near balance is 12 to 20 (5.3 to 5.5 in the other samples), because the cross-coupled sinks' current is drawn close to that of the diodes, and its output is slow enough that the last trial and the latch's kick are still on the latch side at the next decision. That sample decides a 10 mV trial after a -30 mV one wrongly in the delay bench at tt and ss, and its run prints 0 dB, so the sndr row of the specification is missed. With mismatch at ss the transistor converter also reads some DC inputs 4 to 5 LSB off (7 of 10 samples of `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74), so the model's SNDR at ss is optimistic for such samples. Three attempts on the preamplifier did not mend it without breaking its gain rows at ff, 1.62 V, CM 0.2 V (docs/failures.md).
+
+### The transistor converter on the sine
+
+`make sine` converts 32 samples of the same near-Nyquist sine on the whole transistor converter, with the extracted core, and compares each code with the model's on the same input samples. The codes are compared with each other, not with the ideal ones, since both follow the sampled value.
+
+| corner | run | equal | 1 LSB apart | 2 to 5 LSB apart |
+|---|---|---|---|---|
+| tt | 2026-12-25, commit df0f161 | 20 | 12 | 0 |
+| ss | 2026-12-26 at 00:50 UTC, the circuits and model of commit ea436bd | 9 | 19 | 5 (2, 3, 3, 4 and 5 LSB) |
+
+At ss the model and the transistors part by up to 5 LSB on the sine, where the six DC inputs agree exactly. The ss run is the evidence that the model misses a dynamic term at the slow corner.
 
 ## Power
 
@@ -103,26 +141,45 @@ Power is measured at tt over two conversions, with the control as its gate-level
 
 | supply | blocks | power |
 |---|---|---|
-| VDDA | bias, preamplifier, latch, level shifters | |
-| VDDD | control, DAC switch drivers | |
-| VREF | DAC | |
+| VDDA | bias, preamplifier, latch, level shifters | 52.0 uW |
+| VDDD | control, DAC switch drivers | 36.0 uW |
+| VREF | DAC | 6.8 uW |
 | total | | 94.8 uW |
+
+VDDA carries the bias and the preamplifier's 20 uA tail. The latch draws current only while it decides.
 
 ## Power-down
 
-PD is a VDDD-level pin. It holds the control in reset, and the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier. The bias's injector is switched off through a series device and its sense node is forced to the running state, the mirror gates are pulled to their rails and the preamplifier's tail is off. The latch draws no static current. The DAC stays static. After PD is released the bias settles within the start-up figure above, and the control waits 80 cycles before its first sample.
+PD is a VDDD-level pin. It holds the control in reset, and the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier. The bias's injector is switched off through a series device and its sense node is re-armed, the mirror gates are pulled to their rails and the preamplifier's tail is off. The latch draws no static current. The DAC stays static. After PD is released the bias settles within the start-up figure above, and the control waits 80 cycles before its first sample.
 
 | current in power-down | tt | ss | ff | unit |
 |---|---|---|---|---|
 | VDDA | 0.0018 | 0.0001 | 1.11 | uA |
-| VDDD | | | | uA |
+| VDDD | 6.3 | 5.2 | 44 | uA |
+
+VDDD's current is the leakage of the control's standard cells and of the DAC's switch drivers, which the specification does not bound.
 
 ## Area
 
 | part | area | from |
 |---|---|---|
 | comparator core | 8052 um2 | extracted layout (cmp_core.area_um2) |
-| SAR control | 2514 um2 of cells, 5260 um2 die | sky130_fd_sc_hd flow |
+| SAR control | 2514 um2 of cells (273 cells, 67 of them taps), 5260 um2 die | sky130_fd_sc_hd flow |
+| DAC capacitors, both sides | at least 6940 um2 | 2048 units of 1 x 1 um at the kit's 0.84 um capacitor spacing, not drawn |
+
+The DAC's switches and the bias are not drawn yet, so the macro's area is known only as more than the sum above, about 20,200 um2, against the 0.05 mm2 of the plan.
+
+## SAR control
+
+The control (rtl/sar_ctrl.sv) is synchronous on CLK and waits 80 cycles after reset or power-down. Its own checks:
+
+| check | result |
+|---|---|
+| sar_bench: frame timing, ten trials, DONE, codes of 28 inputs against the ideal ones (both ends and over-range among them), a PD and an RST_N pulse in the middle of a conversion | 0 failed of 10,794 checks |
+| sar_reset: every register unknown at start, the RTL and its gate-level netlist | 0 unknown outputs, 0 differences |
+| OpenROAD flow, sky130_fd_sc_hd at 16 MHz, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V) with a 5% derate | 0 routing violations, setup slack 9.50 ns, hold slack 0.11 ns |
+
+The converter benches build the same control with a 16-cycle wait, which still covers the slowest bias start-up (0.33 us at ss) three times over.
 
 ## Layout
 
@@ -158,22 +215,34 @@ The drawn core has a systematic offset that the schematic lacks. Over the 30 sam
 
 ## Curves
 
-![bias start-up](plot_bias_startup.png)
+The curves are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the run folders of the CI run of commit ea436bd.
+
+The model's output spectrum at its lowest SNDR among the runs that converted (ff, sample 6, 59.2 dB), 4096 conversions without a window:
+
+![model spectrum](plot_spectrum.png)
+
+Offset after auto-zero against the comparator's common mode, each of the 30 samples and their sigma, on the extracted core:
 
 ![offset after auto-zero against common mode](plot_offset_cm.png)
 
+Code error of the six DC inputs at each corner, whole converter with the extracted core:
+
 ![code error of the DC inputs](plot_codes.png)
+
+Bias current into the preamplifier's tail mirror after a 1 us and a 100 us supply ramp, schematic:
+
+![bias start-up](plot_bias_startup.png)
 
 ## Verification
 
 ### Comparator core, schematic and extracted
 
-The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of 2ad22bb; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of ea436bd; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
 
 | figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|
-| offset sigma after auto-zero | at most 2 mV | 0.50 mV | 0.62 mV | 0.51 mV | 0.56 mV | 0.53 mV | 0.73 mV |
-| offset sigma before auto-zero | at most 2 mV (stretch) | 4.37 mV | 4.58 mV | 3.97 mV | 4.23 mV | 4.78 mV | 4.89 mV |
+| offset sigma after auto-zero | at most 2 mV | 0.50 mV | 0.61 mV | 0.51 mV | 0.56 mV | 0.53 mV | 0.72 mV |
+| offset sigma before auto-zero | at most 2 mV (stretch) | 4.37 mV | 4.59 mV | 3.97 mV | 4.23 mV | 4.78 mV | 4.89 mV |
 | delay at 1 mV overdrive | at most 4 ns | 1.54 ns | 2.57 ns | 2.20 ns | 3.92 ns | 1.14 ns | 1.83 ns |
 
 The extracted core is slower than its schematic because the drawn wiring loads the preamplifier's outputs and the latch nets, and its offset sigma is up to 0.2 mV larger, with a mean of -0.17 to -0.42 mV that the schematic lacks.
