@@ -52,7 +52,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 |---|---|---|---|---|
 | 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
 | 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the datasheet's verification section; sar_bench builds the control with the product's 80-cycle wait and requires the first DONE on the 82nd rising edge after each release of RST_N or PD |
-| 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); in CI, signoff run signoff/eurus_sar.toml |
+| 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); caught again in the CI run of 2026-12-26 at ea436bd (faults 4 of 4) |
 | 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
 
 ## The control and the model
