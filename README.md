@@ -22,7 +22,7 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 
 ## Results
 
-Every figure below was made by the CI run of 2026-12-26, 01:02 to 01:36 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit ea436bd), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below was made by the CI run of 2026-12-26, 01:52 to 02:21 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit 16ea8d3), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -34,11 +34,13 @@ Every figure below was made by the CI run of 2026-12-26, 01:02 to 01:36 UTC, on 
 | power-down current from VDDA | pd_current | at most 2 uA | 0.0018 uA | 0.0001 uA | 1.11 uA | whole converter, extracted core |
 | power at 1 MS/s | power | at most 300 uW | 94.8 uW | | | whole converter, control at gate level |
 | bias start-up, worse of the two ramps and the pd release | startup | at most 5 us | 0.24 us | 0.33 us | 0.20 us | schematic |
-| SNDR near Nyquist, lowest sample | sndr (stretch at 59 dB) | at least 57 dB | 0 dB (sample 10), else 60.20 | 0 dB (sample 10), else 60.19 | 59.18 dB | model; missed, listed |
+| SNDR near Nyquist, lowest sample | sndr (stretch at 59 dB) | at least 57 dB | 0 dB (sample 10), else 60.20 | 0 dB (sample 10), else 60.18 | 59.18 dB | model; missed, listed |
 | model against transistors, six DC inputs | model_agree | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and whole converter |
 | control's bench, failed checks | sar_bench | 0 | 0 | | | RTL with the ideal model |
 | control's reset test, unknown outputs | sar_reset | 0 | 0 | | | RTL and gate level |
 | control through the OpenROAD flow | flow_violations, flow_setup, flow_hold | 0; at least 0 ns | 0; 9.50 ns; 0.11 ns | | | routed, slow and fast corners, 5% derate |
+
+The run took 28.8 minutes, over the 25 minutes that CI aims at with the model; signoff/pending lists it, and the datasheet's verification section gives the time of each bench.
 
 The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest.
 

@@ -13,7 +13,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 | 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); model_dac, one of model_sndr's block benches, measures each top plate's drift at three levels: 2.6 mV/us for the p plate at -0.15 V at ff, 125 C, about 0.07 LSB a trial (signoff sim model_sndr --corner ff, 2026-12-25, commit 8aa39f8), and the model integrates it over the conversion |
 | 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with VDDA and VDDD at opposite ends of their range, outside CI: codes within 1 LSB and 0.61 to 1.11 uA from VDDA in power-down (extracted core, 2026-12-25, commit 2ad22bb; docs/crossings.md) |
 | 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches at the corner and mismatch sample of the run: bit weights from carry steps of both DAC sides, tracking time constant against input level through the 1 kOhm source, top-plate leak, offset by the same bisection as cmp_offset, the delay curve from one transient with eight overdrives, and noise from cmp_noise plus the latch's own noise (latch_noise), both estimates from .noise | model_sndr at 10 samples at each corner in CI; model_agree at each corner on the six DC inputs; model_sndr prints every parameter it used in its log |
-| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.20 dB at tt, 60.19 dB at ss and 59.18 dB at ff, against 59.7 dB budgeted, apart from sample 10 at tt and ss, whose comparator fails (CI run of 2026-12-26 at ea436bd); sndr and sndr_stretch are missed for that sample and listed on signoff/pending |
+| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.20 dB at tt, 60.18 dB at ss and 59.18 dB at ff, against 59.7 dB budgeted, apart from sample 10 at tt and ss, whose comparator fails (CI runs of 2026-12-26 at ea436bd and 16ea8d3); sndr and sndr_stretch are missed for that sample and listed on signoff/pending |
 | 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
 | 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session | CI's time per bench in the README |
 | 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
