@@ -16,8 +16,11 @@ Xpd pdsrc pd bp_rdig
 
 Xb vdda 0 pd ib_pre vlcm sar_bias
 
-* ib_pre load: stand-in for the preamp's pmos tail-mirror diode (cmp_core); vib reads the sunk current
-Xload ldg ldg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1 m=1
+* ib_pre load: the preamp's tail-mirror diode and its x4 output (cmp_core's xmp3, xmp4, svt), the
+* output's drain at ground; vib reads the sunk current
+Xload ldg ldg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1 m=1
+Xmirror mirror ldg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=4 m=4
+Vmirror mirror 0 0
 Vib ldg ib_pre 0
 
 * small-signal values for the loop gain need the schematic's device names (xm1, xm2, xmp1, xmp2)

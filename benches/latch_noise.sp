@@ -4,9 +4,11 @@ latch_noise: the strongarm latch's own input-referred noise, an estimate from .n
 
 xvdda vdda 0 bp_supply v={vdd}
 
-* the real bias for vlcm; ib_pre into a stand-in for the preamplifier's tail diode
+* the real bias for vlcm; ib_pre into the preamplifier's tail-mirror diode and its x4 output (svt)
 Xbias vdda 0 0 ib_pre vlcm sar_bias
-Xtail ldg ldg vdda vdda sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1 m=1
+Xtail ldg ldg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=1 m=1
+Xmirror mirror ldg vdda vdda sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725 mult=4 m=4
+Vmirror mirror 0 0
 Vib ldg ib_pre 0
 
 * both inputs at vlcm, as the storage capacitors leave them; vlp carries the test signal and a

@@ -12,6 +12,7 @@ Each failure met while designing EURUS-SAR, with its cause and its fix. Figures 
 | res_high_po_0p35 was not found | the combined library that the benches load has only the generic res_high_po | generic res_high_po with W = 0.35 |
 | bias_startup could not print a start-up time over about 5 us, and the planted slip with the injector's gate grounded was not counted as caught (signoff: "a crash is no catch", CI run of 2026-12-25) | each window was 15 us and the current must then stay flat for 10 us, so any start slower than 5 us gave no figure, which signoff counts as a crash; a bias that never starts also gives none, by design-review finding 4 | 40 us windows after the ramp and after pd's release, so a start of up to 30 us is timed and fails the row; a second planted slip (start-up sense capacitor 60 x 60 um) starts in 6 us at tt and 8.5 us at ss and is timed; the grounded-gate slip stays a listed miss |
 | The planted slip with the injector's gate grounded was still a crash, not a catch | meas::settle refused a figure for a bias that never starts, as the first wording of design-review finding 4 asked, and signoff counts a run without a figure as a crash | a record that never settles reads as its whole window (40 us in the bench), and the post prints the lower of the two windows' final currents (ib_final_ua) against a 3 to 8 uA project row; with the slip the bench prints 40 us and 1.9e-5 uA at tt (signoff sim bias_startup in a patched copy, schematic, 2026-12-25) |
+| bias_startup and latch_noise loaded ib_pre with one lvt pmos diode, where cmp_core sinks it through an svt diode (xmp3) that mirrors four times into the preamplifier's tail (xmp4); the bias current read 5.05, 3.40 and 7.60 uA at tt, ss and ff | the stand-in was the wrong device and lacked the mirror's gates; its mult=4 also needs m=4, as the combined models scale only mismatch by mult | both decks load ib_pre with the svt diode and its x4 output: 4.58, 3.04 and 7.01 uA (signoff sim bias_startup, schematic, 2026-12-26), still within the 3 to 8 uA row, with little margin at ss |
 
 ## Comparator (cmp_core)
 
