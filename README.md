@@ -22,7 +22,7 @@ The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 ar
 
 ## Results
 
-Every figure below was made by the CI run of 2026-12-26, 01:52 to 02:21 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit 16ea8d3), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below was made by the CI run of 2026-12-26, 02:27 to 02:57 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit 4fb94e1), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
@@ -40,7 +40,7 @@ Every figure below was made by the CI run of 2026-12-26, 01:52 to 02:21 UTC, on 
 | control's reset test, unknown outputs | sar_reset | 0 | 0 | | | RTL and gate level |
 | control through the OpenROAD flow | flow_violations, flow_setup, flow_hold | 0; at least 0 ns | 0; 9.50 ns; 0.11 ns | | | routed, slow and fast corners, 5% derate |
 
-The run took 28.8 minutes, over the 25 minutes that CI aims at with the model; signoff/pending lists it, and the datasheet's verification section gives the time of each bench.
+The run took 30.2 minutes, over the 25 minutes that CI aims at with the model; signoff/pending lists it, and the datasheet's verification section gives the time of each bench.
 
 The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest.
 

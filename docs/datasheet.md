@@ -78,7 +78,7 @@ The two supplies are independent within their range. VREF and VCM are driven fro
 
 ## Electrical characteristics
 
-Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Offset figures are over 30 fixed-seed mismatch samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), and the SNDR over 10 samples at each corner. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Every figure is from the CI run of 2026-12-26 at commit 16ea8d3 (Verification).
+Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Offset figures are over 30 fixed-seed mismatch samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), and the SNDR over 10 samples at each corner. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Every figure is from the CI run of 2026-12-26 at commit 4fb94e1 (Verification).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
@@ -102,7 +102,7 @@ Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors
 | total power | 1 MS/s | | 94.8 | | uW | whole converter, extracted core, control at gate level |
 | VDDA current in power-down | | 0.0001 | 0.0018 | 1.11 | uA | whole converter, extracted core |
 | bias start-up | after a 1 us or 100 us supply ramp and after PD release, to within 2% | 0.20 | 0.24 | 0.33 | us | schematic |
-| bias current ib_pre | | 3.40 | 5.05 | 7.60 | uA | schematic |
+| bias current ib_pre | into the preamplifier's tail-mirror diode | 3.04 | 4.58 | 7.01 | uA | schematic |
 
 The latch noise figure is from the model_sndr run at tt without mismatch. The typ of the model agreement is the tt run (604 against 603 at Vd = +0.216 V), as is ff's, and ss agrees on every code.
 
@@ -215,7 +215,7 @@ The drawn core has a systematic offset that the schematic lacks. Over the 30 sam
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the run folders of the CI run of commit 16ea8d3.
+The curves are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the run folders of the CI run of commit 4fb94e1.
 
 The model's output spectrum at its lowest SNDR among the runs that converted (ff, sample 6, 59.2 dB), 4096 conversions without a window:
 
@@ -237,7 +237,7 @@ Bias current into the preamplifier's tail mirror after a 1 us and a 100 us suppl
 
 ### Comparator core, schematic and extracted
 
-The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of 16ea8d3; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of 4fb94e1; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
 
 | figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|
@@ -249,23 +249,23 @@ The extracted core is slower than its schematic because the drawn wiring loads t
 
 ### CI time
 
-The CI run of 2026-12-26 at commit 16ea8d3 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 28.8 minutes, from 01:52 to 02:21 UTC, and ended green: SIGNOFF PASS for cmp_core and SIGNOFF OPEN for eurus_sar, with the sndr row on the pending list. That is over the 25 minutes that CI aims at with the model. Building, drawing the core and the 74 measurement tests come first, and signoff/cmp_core.toml takes about 70 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, for 9 minutes, the converter and model benches after them, and its four planted faults last (113 s). Times per run are read from each run folder's files, and add up to about 11,700 core-seconds in signoff/eurus_sar.toml.
+The CI run of 2026-12-26 at commit 4fb94e1 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 30.2 minutes, from 02:27 to 02:57 UTC, and ended green: SIGNOFF PASS for cmp_core and SIGNOFF OPEN for eurus_sar, with the sndr row on the pending list. That is over the 25 minutes that CI aims at with the model. Building, drawing the core and the 74 measurement tests come first, and signoff/cmp_core.toml takes about 70 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, for 9 minutes, the converter and model benches after them, and its four planted faults last (107 s). Times per run are read from each run folder's files, and add up to about 12,600 core-seconds in signoff/eurus_sar.toml.
 
 | bench | runs | each run | core-seconds |
 |---|---|---|---|
-| cmp_offset | 270 | 12 to 22 s | 4164 |
-| model_sndr | 31 | 91 to 133 s | 3418 |
-| model_agree | 3 | 387 to 415 s | 1207 |
-| adc_dc | 3 | 294 to 335 s | 954 |
-| adc_ramp | 6 | 106 to 122 s | 678 |
-| dac_settle | 3 | 162 to 207 s | 553 |
-| power | 1 | 268 s | 268 |
-| pd_current | 3 | 58 to 68 s | 186 |
-| cmp_delay | 3 | 46 to 59 s | 163 |
-| sar_flow | 1 | 116 s | 116 |
+| cmp_offset | 270 | 12 to 25 s | 4213 |
+| model_sndr | 31 | 102 to 149 s | 3834 |
+| model_agree | 3 | 457 to 519 s | 1468 |
+| adc_dc | 3 | 299 to 314 s | 925 |
+| adc_ramp | 6 | 131 to 144 s | 821 |
+| dac_settle | 3 | 174 to 225 s | 624 |
+| power | 1 | 254 s | 254 |
+| pd_current | 3 | 62 to 73 s | 202 |
+| cmp_delay | 3 | 40 to 59 s | 157 |
+| sar_flow | 1 | 118 s | 118 |
 | bias_startup, cmp_gain, cmp_noise, sar_bench, sar_reset | 14 | under 2 s | 11 |
 
-The model's DAC bench takes most of each model_sndr run (about 75 to 100 s of it). At a 2 ns step in place of 1 ns it gave the same bit weights to 0.02% and saved only 7% of its time. The offset bisections ran 12 to 22 s each here against 8 to 19 s in the CI run of 2026-12-25 at 2ad22bb, on the same deck settings. The earlier CI run of this work, at ea436bd with one other simulation beside it, took 34 minutes.
+The model's DAC bench takes most of each model_sndr run (about 75 to 100 s of it). At a 2 ns step in place of 1 ns it gave the same bit weights to 0.02% and saved only 7% of its time. The offset bisections ran 12 to 25 s each here against 8 to 19 s in the CI run of 2026-12-25 at 2ad22bb, on the same deck settings. The two earlier CI runs of this work took 34 minutes (ea436bd, with one other simulation beside it) and 28.8 minutes (16ea8d3).
 
 ### Runs
 
@@ -273,7 +273,8 @@ The model's DAC bench takes most of each model_sndr run (about 75 to 100 s of it
 |---|---|
 | CI, 2026-12-25, commit 2ad22bb, 14.5 min | the drawn core in every converter bench; every binding row met before the model and the control's benches existed |
 | CI, 2026-12-26, commit ea436bd, 34 min | the model, its benches and the control's benches; the sndr row missed for mismatch sample 10 |
-| CI, 2026-12-26, commit 16ea8d3, 28.8 min | the figures of this datasheet |
+| CI, 2026-12-26, commit 16ea8d3, 28.8 min | the same figures with ib_pre's stand-in load of one lvt diode |
+| CI, 2026-12-26, commit 4fb94e1, 30.2 min | the figures of this datasheet |
 | `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74 | 4 to 5 LSB errors in 7 of 10 mismatch samples at ss (docs/failures.md) |
 | `make sine` at tt, 2026-12-25, commit df0f161, and at ss, 2026-12-26 | the model against the transistors on the sine (above) |
 | `make crossings` and `make split`, 2026-12-25, commit 2ad22bb | docs/crossings.md |

@@ -109,7 +109,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 
 | what failed | cause | fix |
 |---|---|---|
-| With the model and the control's benches CI took 34 minutes at ea436bd (one other simulation beside it) and 28.8 minutes at 16ea8d3 on a quiet machine, over the 25 minutes it aims at | the model's 31 runs each simulate the whole DAC for 2 us (about 100 s), model_agree runs the whole converter at each corner, and the 270 offset bisections ran a third slower than in the run of 2ad22bb on the same deck | the DAC bench at a 2 ns step (the same bit weights to 0.02%, 7% faster); not mended further, and listed on signoff/pending |
+| With the model and the control's benches CI took 34 minutes at ea436bd (one other simulation beside it) 28.8 minutes at 16ea8d3 and 30.2 minutes at 4fb94e1 on a quiet machine, over the 25 minutes it aims at | the model's 31 runs each simulate the whole DAC for 2 us (about 100 s), model_agree runs the whole converter at each corner, and the 270 offset bisections ran a third slower than in the run of 2ad22bb on the same deck | the DAC bench at a 2 ns step (the same bit weights to 0.02%, 7% faster); not mended further, and listed on signoff/pending |
 | The model's SNDR was 56.1 to 56.3 dB at tt with mismatch | the bit weights came from single-bit steps that swing the top plate by up to 0.55 V, where its parasitic capacitance differs, so the MSB read 0.6% short | weights from carry steps (512 + 2^k - 1 to 512 + 2^k), each about one LSB near VCM, as in a decision: 60.4 dB |
 | Bit 0's step was off by up to 7% on one side | a line was fitted 40 ns after the 0 to 512 step, while the reference pin was still recovering | code 512 is held 200 ns first, and each level is read 39 ns after its edge |
 | The delay bench gave no value in 7 of 10 samples | the SR latch started high, so the first trial did not move cmp | a leading trial sets cmp low |

@@ -70,6 +70,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 |---|---|---|---|
 | the leaves of cdac (dac_ctl, dac_sw, dac_top) and sar_bias were typed out as grids of unconnected devices | fixed | drawn wired in xschem with each size reason beside its device; the generator keeps only dac_array, a regular array | netgen against the netlists of commit 2ad22bb: "Circuits match uniquely" with no property errors for dac_ctl, dac_sw, dac_array, dac_top and sar_bias (the bias without its new wire loads); a device-by-device comparison of names, models, properties and nets found no difference; adc_dc at tt, ss and ff gave the same six codes as at 2ad22bb, 0 LSB (signoff sim, extracted core, 2026-12-25, commit 7adb0a8) |
 | sar_bias was simulated without estimated wire loads | fixed | ten estimated loads of 2 to 10 fF drawn in the schematic, each with its estimated length | bias_startup at tt, ss and ff: start-up 0.24, 0.33 and 0.20 us, bias current 5.046, 3.400 and 7.595 uA (signoff sim, schematic, 2026-12-25, commit 7adb0a8); both start-up slips still caught |
+| bias_startup loaded ib_pre with one lvt diode, where cmp_core sinks it through an svt diode mirrored four times into the preamplifier's tail, so the bias current read 5.05, 3.40 and 7.60 uA | fixed | bias_startup and latch_noise load ib_pre with the svt diode and its x4 output | bias_startup: 4.58, 3.04 and 7.01 uA at tt, ss and ff, start-up 0.24, 0.33 and 0.20 us (signoff sim, schematic, 2026-12-26, commit 4fb94e1), within the 3 to 8 uA row |
 
 ## Found while drawing the core
 
