@@ -12,7 +12,7 @@ if {[catch {
     lassign [offset::raw $vcm] gain null vos_latch n1
     set vos_raw [expr {$null + $vos_latch}]
     lassign [offset::after_az] vos_az n2
-    lassign [offset::repeat $vos_az] repeat gain_ab
+    set repeat [offset::repeat]
     offset::end
 } msg]} {
     puts stderr "cmp_offset: $msg"
@@ -20,10 +20,9 @@ if {[catch {
 }
 
 puts [format "a_pre = %.4f" $gain]
-puts [format "a_beta = %.4f" $gain_ab]
 puts [format "vos_pre_mv = %.4f" [expr {$null * 1e3}]]
 puts [format "vos_latch_in_mv = %.4f" [expr {$vos_latch * 1e3}]]
 puts [format "margin_repeat_uv = %.4f" [expr {$repeat * 1e6}]]
-puts [format "trials = %d" [expr {$n1 + $n2 + 3}]]
+puts [format "trials = %d" [expr {$n1 + $n2 + 1}]]
 puts [format "vos_raw_mv = %.4f" [expr {$vos_raw * 1e3}]]
 puts [format "vos_az_mv = %.4f" [expr {$vos_az * 1e3}]]

@@ -144,11 +144,13 @@ Iqn 0 xadc.topn pulse(0 1u {tcharge} 100p 100p {10n - 100p} 1)
 
 .control
 set num_threads=1
-option klu
+* trtol 20 and a 10 ns step cap take 40% off the run against trtol 7 and 2 ns: the bit weights, each
+* over its side's sum, moved by at most 0.01 lsb, and a side's sum by 0.06% (tt, by hand, 2026-12-26)
+option klu trtol=20
 save sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4
 + xadc.xdacn.b9 xadc.xdacn.b8 xadc.xdacn.b7 xadc.xdacn.b6 xadc.xdacn.b5 xadc.xdacn.b4
-tran 0.5n 2010n 0 2n
+tran 0.5n 2010n 0 10n
 set filetype=binary
 write model_dac.raw sp sn vcm vref smpt xadc.topp xadc.topn
 + xadc.xdacp.b9 xadc.xdacp.b8 xadc.xdacp.b7 xadc.xdacp.b6 xadc.xdacp.b5 xadc.xdacp.b4

@@ -9,13 +9,17 @@ namespace eval offset {
     variable tdec [expr {$taz + 11 * $tper - 1e-9}]
     variable tstop [expr {$taz + 11 * $tper}]
 
-    # 4 sigma of the 2 mV bar, to 20 uV
-    variable bracket 8e-3
+    # 4 sigma of the offsets met so far (0.77 mV rms of the latch's part, 0.67 mV after auto-zero,
+    # 270 samples on the extracted core), to 20 uV; a bracket that holds no crossing is doubled up
+    # to three times (to +-25.6 mV)
+    variable bracket 3.2e-3
     variable tol 20e-6
+    variable expand 3
 
     variable ng
     variable vddd
     variable last
+    variable history {}
 }
 
 # fills in the deck for trials at common mode VCM and opens its session
@@ -33,7 +37,8 @@ proc offset::end {} {
 }
 
 # one trial at difference x: the decision from cmp; last holds x and the latch-side margin
-# before the clock
+# before the clock. A 50 ns step cap in the quiet cycles gave the same offsets as a 5 ns one, to
+# 0.1 uV, on two samples at tt (vcm 0.2 and 0.6).
 proc offset::trial {x} {
     variable ng
     variable tdec
@@ -41,10 +46,11 @@ proc offset::trial {x} {
     variable tstop
     variable vddd
     variable last
+    variable history
     set out [meas::ng_cmd $ng [list \
         "destroy all" \
         "alter vdiff_trial dc = $x" \
-        "tran 5n $tstop" \
+        "tran 20n $tstop 0 50n" \
         "meas tran vq find v(cmp) at=$tdec" \
         "meas tran vlp find v(xdut.lp) at=[expr {$tclk - 1e-9}]" \
         "meas tran vln find v(xdut.ln) at=[expr {$tclk - 1e-9}]" \
@@ -52,6 +58,7 @@ proc offset::trial {x} {
         "echo @@ vq \$&vq" \
         "echo @@ marg \$&marg"]]
     set last [list $x [meas::ng_value $out marg]]
+    lappend history $last
     return [meas::logic_level [meas::ng_value $out vq] $vddd]
 }
 
@@ -69,6 +76,7 @@ proc offset::raw {vcm} {
     variable ng
     variable bracket
     variable tol
+    variable expand
     meas::ng_cmd $ng [list "alter vcm_autozero dc = $vcm" "alter vdiff_autozero dc = 0"]
     set v0 [preamp_out]
     meas::ng_cmd $ng [list "alter vdiff_autozero dc = 1e-3"]
@@ -81,7 +89,7 @@ proc offset::raw {vcm} {
     set null [expr {$null - $v2 / $gain}]
 
     meas::ng_cmd $ng [list "alter vdiff_autozero dc = $null"]
-    lassign [meas::bisect offset::trial [expr {$null - $bracket}] [expr {$null + $bracket}] $tol] trip n sense
+    lassign [meas::bisect offset::trial [expr {$null - $bracket}] [expr {$null + $bracket}] $tol $expand] trip n sense
     if {$sense != 1} {error "cmp is 0 above the threshold: inputs or output inverted"}
     return [list $gain $null [expr {$trip - $null}] $n]
 }
@@ -92,25 +100,27 @@ proc offset::after_az {} {
     variable ng
     variable bracket
     variable tol
+    variable expand
+    variable history {}
     meas::ng_cmd $ng [list "alter vcm_autozero dc = 0.4" "alter vdiff_autozero dc = 0"]
-    lassign [meas::bisect offset::trial [expr {-$bracket}] $bracket $tol] vos n sense
+    lassign [meas::bisect offset::trial [expr {-$bracket}] $bracket $tol $expand] vos n sense
     if {$sense != 1} {error "cmp is 0 above the threshold: inputs or output inverted"}
     return [list $vos $n]
 }
 
-# the margin at VOS, 1 mV above and at VOS again: the same input twice in one session must give
-# the same margin (no redraw of mismatch). Returns {repeat_error gain_ab}, gain_ab the latch-side
-# margin per volt of input.
-proc offset::repeat {vos} {
+# the first trial after auto-zero once more: the same input in one session must give the same
+# margin (no redraw of mismatch). Returns the change in volts.
+proc offset::repeat {} {
+    variable history
     variable last
-    trial $vos
-    set m1 [lindex $last 1]
-    trial [expr {$vos + 1e-3}]
-    set m2 [lindex $last 1]
-    trial $vos
-    set m3 [lindex $last 1]
-    if {abs($m3 - $m1) > 1e-6} {
-        error "margin at the same input moved from $m1 to $m3 V in one session"
+    if {[llength $history] == 0} {
+        error "no trial after auto-zero to repeat"
     }
-    return [list [expr {abs($m3 - $m1)}] [expr {($m2 - $m1) / 1e-3}]]
+    lassign [lindex $history 0] x m1
+    trial $x
+    set m2 [lindex $last 1]
+    if {abs($m2 - $m1) > 1e-6} {
+        error "margin at the same input moved from $m1 to $m2 V in one session"
+    }
+    return [expr {abs($m2 - $m1)}]
 }

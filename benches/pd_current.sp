@@ -28,13 +28,14 @@ Xlogic vddd 0 clk rst_n pd cmp smp smpt az clkc dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 
 .option klu
 
 .control
-tran 5n 1u
+* 0.25 to 0.5 us gives the vdda current of 0.5 to 1 us to 1 pA at ff
+tran 5n 0.5u
 let idda = -i(v.xvdda.vs)
 let iddd = -i(v.xvddd.vs)
 let iref = -i(v.xvref.vs)
-meas tran idda_mean avg idda from=0.5u to=1u
-meas tran iddd_mean avg iddd from=0.5u to=1u
-meas tran iref_mean avg iref from=0.5u to=1u
+meas tran idda_mean avg idda from=0.25u to=0.5u
+meas tran iddd_mean avg iddd from=0.25u to=0.5u
+meas tran iref_mean avg iref from=0.25u to=0.5u
 let idda_ua = idda_mean * 1e6
 let iddd_ua = iddd_mean * 1e6
 let iref_ua = iref_mean * 1e6
