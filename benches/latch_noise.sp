@@ -19,13 +19,13 @@ Vln ln vlcm dc 0
 * xlat is clocked once for its integration time
 Vclk clk_src 0 pulse(0 {vdd} 4n 200p 200p 10n 40n)
 xrclk clk_src clk bp_rdig
-Xlat vdda 0 lp ln clk q qb cmp_latch
+Xlat vdda 0 lp ln clk q qb sm sp cmp_latch
 Cq q 0 2f
 Cqb qb 0 2f
 
 * xhold is held at the first instant of evaluation: clock high, drains at their precharge level.
 * Its output is the difference of the drain currents through a noiseless ccvs.
-Xhold vdda 0 lp ln vdda qh qbh cmp_latch
+Xhold vdda 0 lp ln vdda qh qbh smh sph cmp_latch
 Vhm vdda xhold.dm 0
 Vhp vdda xhold.dp 0
 Hout out 0 poly(2) Vhm Vhp 0 1 -1

@@ -6,7 +6,7 @@ cd $root
 set cells {
     sar_bias {leaves {sar_bias} upper {}}
     cdac     {leaves {dac_ctl dac_sw dac_array dac_top} upper {cells/cdac.spice}}
-    cmp_core {leaves {cmp_preamp cmp_oos cmp_latch ls_up ls_dn} upper {cells/cmp_core.spice}}
+    cmp_core {leaves {cmp_preamp cmp_oos cmp_latch cmp_clear ls_up ls_dn} upper {cells/cmp_core.spice}}
 }
 
 # the generated leaf schematics are typed out from their device tables first

@@ -17,9 +17,10 @@ T {input pair 16/0.5: 8 um2 for a latch offset
 under 3 mV sigma, beta still 0.87 at ff} -60 80 0 0 0.2 0.2 {}
 T {clocked tail 4/0.15: pulls tl low fast,
 for the delay at ss with drawn wiring} 480 60 0 0 0.2 0.2 {}
-T {buffers 0.84/0.84: equal, state-free
-load on ym and yp, sized for the
-drawn sm and sp nets (10 to 16 fF)} 880 70 0 0 0.2 0.2 {}
+T {buffers: equal, state-free load on
+ym and yp; nmos 0.84/0.15, pmos 1.68/0.15
+because sm and sp rise through it at ss
+into the drawn nets and the clear drivers} 880 70 0 0 0.2 0.2 {}
 T {sr nor: q = nor(sp, qb),
 1.68 series pmos, 0.84 nmos} 1130 70 0 0 0.2 0.2 {}
 T {sr nor: qb = nor(sm, q)} 1640 70 0 0 0.2 0.2 {}
@@ -151,6 +152,8 @@ C {devices/ipin.sym} -100 -20 0 0 {name=p4 lab=ln}
 C {devices/ipin.sym} -100 60 0 0 {name=p5 lab=clk}
 C {devices/opin.sym} 1960 -120 0 0 {name=p6 lab=q}
 C {devices/opin.sym} 1960 -80 0 0 {name=p7 lab=qb}
+C {devices/opin.sym} 1960 -40 0 0 {name=p8 lab=sm}
+C {devices/opin.sym} 1960 0 0 0 {name=p9 lab=sp}
 C {sky130_fd_pr/nfet_01v8.sym} 380 60 0 0 {name=MN0
 L=0.15
 W=4
@@ -299,7 +302,7 @@ C {devices/lab_pin.sym} 800 -150 0 1 {name=l13 sig_type=std_logic lab=clk}
 C {devices/lab_pin.sym} 760 -120 0 1 {name=l14 sig_type=std_logic lab=dp}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -300 0 0 {name=MP7
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -325,7 +328,7 @@ C {devices/lab_pin.sym} 860 -100 0 0 {name=l15 sig_type=std_logic lab=ym}
 C {devices/lab_pin.sym} 920 -150 0 1 {name=l16 sig_type=std_logic lab=sm}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 -300 0 0 {name=MP8
 L=0.15
-W=0.84
+W=1.68
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
