@@ -88,7 +88,13 @@ proc plvt {name gate drains w l {nf 1}} {
 # two fingers a cell, mirrored about the centre with the halves exchanged
 # the odd finger of each sink is a one-finger cell beside the axis
 set loads {1 3 2 4 1 2 3 1 4 2 3 1 5 6 2 4 1 3 2 4 1 2 3 1 4 2}
-set row(n1) {}
+
+# clear switches at both ends of the row, mirrored, svt kept 1 um from the lvt loads
+nmos ncl1 ypc {on midm} 0.42 0.15
+nmos ncl2 smc {midm op} 0.42 0.15
+nmos ncl3 spc {on midp} 0.42 0.15
+nmos ncl4 ymc {midp op} 0.42 0.15
+set row(n1) {ncl1 ncl2 1.0}
 nlvt ndl vssa {vssa vssa} 0.42 0.5
 lappend row(n1) ndl
 set i 0
@@ -106,7 +112,7 @@ foreach k $loads {
 }
 nlvt ndr vssa {vssa vssa} 0.42 0.5
 nmos npd pda {pdb vssa} 0.42 0.15
-lappend row(n1) ndr 3.0 npd
+lappend row(n1) ndr 1.0 ncl3 ncl4 3.0 npd
 
 # input pair in common centroid, dummies at both ends
 plvt pdl vdda {vdda vdda} 10 1.5
@@ -176,6 +182,10 @@ nmos dn_n3 qb {vssd dn_x} 2 0.15
 nmos dn_n2 q {dn_xb vssd} 2 0.15
 nmos dn_n4 dn_xb {cmp vssd} 0.84 0.15
 nmos dn_n5 dn_x {vssd dn_xd} 0.84 0.15
+nmos cl_n1 ymc {smc vssa} 0.42 0.15
+nmos cl_n2 sm {vssa ymc} 0.42 0.15
+nmos cl_n3 sp {ypc vssa} 0.42 0.15
+nmos cl_n4 ypc {vssa spc} 0.42 0.15
 
 pmos ck_p1 clkc {ck_inb vddd} 0.42 0.15 1 vddd
 pmos ck_p2 ck_x {ck_xb vdda} 0.42 0.15
@@ -184,25 +194,29 @@ pmos ck_p5 ck_x {clkab vdda} 0.84 0.15
 pmos ck_p4 ck_xb {vdda clka} 0.84 0.15
 pmos psb2 q {qb sb} 1.68 0.15
 pmos psb1 sm {sb vdda} 1.68 0.15
-pmos pbm ym {vdda sm} 0.84 0.15
+pmos pbm ym {vdda sm} 1.68 0.15
 pmos ppm clka {vdda dm} 0.5 0.15
 pmos pcm clka {vdda ym} 0.5 0.15
 pmos pxm yp {ym vdda} 1 0.3
 pmos pxp ym {vdda yp} 1 0.3
 pmos pcp clka {yp vdda} 0.5 0.15
 pmos ppp clka {dp vdda} 0.5 0.15
-pmos pbp yp {sp vdda} 0.84 0.15
+pmos pbp yp {sp vdda} 1.68 0.15
 pmos psq1 sp {vdda sq} 1.68 0.15
 pmos psq2 qb {sq q} 1.68 0.15
 pmos dn_p3 dn_xb {vddd dn_x} 1.26 0.15 1 vddd
 pmos dn_p2 dn_x {dn_xb vddd} 1.26 0.15 1 vddd
 pmos dn_p4 dn_xb {cmp vddd} 1.68 0.15 1 vddd
 pmos dn_p5 dn_x {vddd dn_xd} 1.68 0.15 1 vddd
+pmos cl_p1 ymc {smc vdda} 0.42 0.15
+pmos cl_p2 sm {vdda ymc} 0.42 0.15
+pmos cl_p3 sp {ypc vdda} 0.42 0.15
+pmos cl_p4 ypc {vdda spc} 0.42 0.15
 
-set row(ln) {ck_n1 2.2 ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp 0.5 ntail 0.5 ninn 1.0 nxn 0.6
-             nbp nsq1 nsq2 1.0 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5}
-set row(lp) {ck_p1 2.2 ck_p2 ck_p3 0.6 ck_p5 ck_p4 3.53 psb2 psb1 pbm ppm pcm pxm pxp pcp ppp pbp psq1 psq2
-             3.53 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5}
+set row(ln) {ck_n1 2.2 ck_n2 ck_n3 0.6 ck_n5 ck_n4 1.0 cl_n1 cl_n2 0.6 nsb2 nsb1 nbm 0.6 nxp 1.0 ninp 0.5 ntail 0.5 ninn
+             1.0 nxn 0.6 nbp nsq1 nsq2 0.6 cl_n3 cl_n4 2.1 dn_n3 0.6 dn_n2 0.6 dn_n4 dn_n5}
+set row(lp) {ck_p1 2.2 ck_p2 ck_p3 0.6 ck_p5 ck_p4 1.0 cl_p1 cl_p2 3.13 psb2 psb1 0.5 pbm ppm pcm pxm pxp pcp ppp pbp 0.5 psq1 psq2
+             3.13 cl_p3 cl_p4 2.1 dn_p3 0.6 dn_p2 0.6 dn_p4 dn_p5}
 
 # x of each cell in its row, shifted so that the row's axis of symmetry is at x = 0;
 # @name starts the next cell at the x of a cell in a row placed before
@@ -301,6 +315,12 @@ set links [list lp [gapx nxp] ln [expr {-[gapx nxp]}] vssd [expr {$xat(ck_n1) + 
 foreach {net x} $links {
     term 7 $net $x above top 0 riser
 }
+# the clear lines leave the latch rows at the edges of their drivers
+set clearlinks [list smc $xat(cl_n1) ymc [expr {$xat(cl_n2) + [dict get $dev(cl_n2) w]}] \
+    ypc $xat(cl_n3) spc [expr {$xat(cl_n4) + [dict get $dev(cl_n4) w]}]]
+foreach {net x} $clearlinks {
+    term 7 $net $x above top 0 riser
+}
 
 # extent of the drawn rows
 set xmin [expr {$capshift - 0.2}]
@@ -336,6 +356,16 @@ foreach {net c x} $risers {
     term [expr {$c + 1}] $net $x below $r 0 riser
 }
 
+# the clear lines drop on met2 from channel 7 to channel 1 in one piece: smc and ypc left of every row
+# above the loads, spc and ymc right of them and of the vddd riser, away from op, on, lp and ln
+set left $xat(cl_n1)
+set right [expr {max($xat(ppd) + [dict get $dev(ppd) w], $xat(dn_n5) + [dict get $dev(dn_n5) w] + 1.8) + 1.6}]
+set drops [list smc $left ypc [expr {$left - 0.7}] spc $right ymc [expr {$right + 0.7}]]
+foreach {net x} $drops {
+    term 1 $net $x above p1 0 riser
+    term 7 $net $x below p3 0 riser
+}
+
 # supplies: met2 spines left of everything, joined to every rail of their body
 foreach {net c x} $risers { set xmin [expr {min($xmin, $x)}] }
 dict set spinex vssa [expr {$xmin - 1.5}]
@@ -355,8 +385,18 @@ set tracks {
     6 {pd_xb 0 az_xb 0 pd_x 1 az_x 1 az 2 lp 5 ln 7 pd 10 pd_inb 12 az_inb 14 vssd 15}
     7 {pd 0 az 1 lp 4 ln 6 vssd 9}
 }
+# the clear lines have their gates above the tail and ib_pre in channel 1 and two tracks of their own
+# in channel 7; in channel 0 op and on run out to the switches, below the switches' middle nodes,
+# and pdb moves above them
+foreach {c net k} {
+    0 midm 2  0 midp 2  0 pdb 3
+    1 smc 8  1 spc 8  1 ypc 9  1 ymc 9
+    7 smc 10 7 ymc 10 7 ypc 11 7 spc 11
+} {
+    dict set tracks $c $net $k
+}
 # the count of tracks that sets each channel's height
-array set ntracks {0 2 1 8 2 6 3 9 4 13 5 19 6 16 7 10}
+array set ntracks {0 4 1 10 2 6 3 9 4 13 5 19 6 16 7 12}
 set centred {vlcm aza azab}
 
 # a track runs from its net's first terminal in the channel to its last, out to the spine of a supply,
@@ -546,6 +586,9 @@ dict for {key xs} $landing {
 foreach {net c x} $risers {
     rect metal2 [expr {$x - 0.15}] [tracky $c $net] [expr {$x + 0.15}] [tracky [expr {$c + 1}] $net]
 }
+foreach {net x} $drops {
+    rect metal2 [expr {$x - 0.15}] [tracky 1 $net] [expr {$x + 0.15}] [tracky 7 $net]
+}
 
 # tracks, and spines joining a net's tracks
 dict for {c nets} $trackspan {
@@ -637,16 +680,20 @@ foreach r {ln lp} {
 foreach {net x} $links {
     if {$net ne "vssd"} { lappend lpins [list $net $x $x [tracky 7 $net] link] }
 }
+foreach {net x} $clearlinks {
+    lappend lpins [list $net $x $x [tracky 7 $net] link]
+}
 
 # tracks of the latch channel, counted from the nmos row up
 # ym, clka and yp lie on met1 two tracks apart, each pair has one track or mirrored spans,
 # and a net with one column has no track
 set btrack {
     lp 0  ln 0  clkc 0  ck_inb 1  tl 2  ck_x 2  sm 2  sp 2  ck_xb 3  dm 4  dp 4  vssd 4
-    qb 5  ym 6  dn_xb 7  clka 8  yp 10  q 11  dn_x 13
+    qb 5  ym 6  dn_xb 7  clka 8  yp 10  q 11  ymc 12  ypc 12  dn_x 13
 }
 # clka's track runs as far right as left, so that it couples into ym and yp alike
-set bspan {clka {-14.66 14.66}}
+set clkedge [expr {$xat(ck_n4) + [dict get $dev(ck_n4) w]}]
+set bspan [list clka [list $clkedge [expr {-$clkedge}]]]
 proc btracky {net} {
     global bchan btrack
     expr {$bchan + 1.0 + 0.35 * [dict get $btrack $net]}
