@@ -90,10 +90,10 @@ proc plvt {name gate drains w l {nf 1}} {
 set loads {1 3 2 4 1 2 3 1 4 2 3 1 5 6 2 4 1 3 2 4 1 2 3 1 4 2}
 
 # clear switches at both ends of the row, mirrored, svt kept 1 um from the lvt loads
-nmos ncl1 ypc {on midm} 0.42 0.15
-nmos ncl2 smc {midm op} 0.42 0.15
-nmos ncl3 spc {on midp} 0.42 0.15
-nmos ncl4 ymc {midp op} 0.42 0.15
+nmos ncl1 ypc {on midm} 1 0.15
+nmos ncl2 smc {midm op} 1 0.15
+nmos ncl3 spc {on midp} 1 0.15
+nmos ncl4 ymc {midp op} 1 0.15
 set row(n1) {ncl1 ncl2 1.0}
 nlvt ndl vssa {vssa vssa} 0.42 0.5
 lappend row(n1) ndl

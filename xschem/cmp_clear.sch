@@ -11,20 +11,20 @@ delay rises about 20 ps a fF
 there, and 60 ps a fF on ym
 and yp, so neither is taken
 down the core itself} 60 -600 0 0 0.2 0.2 {}
-T {gate lines about 90 um
-long, down to the loads
+T {gate lines of 100 to 130 um
+(15 to 23 fF) down to the loads
 row beside op and on} 380 -600 0 0 0.2 0.2 {}
 T {ymc and ypc follow ym and yp,
 smc and spc follow sm and sp,
 one and two stages later} 60 300 0 0 0.2 0.2 {}
-T {series pair 0.42/0.15: closes only once the
-latch has decided (smc high with ypc still
-high), so the partial rise of both s nodes
-during regeneration can't close it; opens
-when the clock falls and the latch precharges.
-Minimum size: the pair is far stronger than
-the preamplifier output, and each device adds
-little junction to op and on} 620 -600 0 0 0.2 0.2 {}
+T {series pair 1/0.15: closes only once the latch
+has decided (smc high with ypc still high), so
+a partial rise of both s nodes during
+regeneration can't close it; opens when the
+clock falls and the latch precharges. 1 um
+leaves about 12 mV on op - on at ss where
+0.42 um left 33 to 70 mV, for about 1 fF
+more on each output} 620 -600 0 0 0.2 0.2 {}
 T {pair as mn5, gated
 by spc and ymc} 960 -240 0 0 0.2 0.2 {}
 N 100 -460 200 -460 {lab=vdda}
@@ -187,7 +187,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 -300 0 0 {name=MN5
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -199,7 +199,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 680 -100 0 0 {name=MN6
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -211,7 +211,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 920 -300 0 1 {name=MN7
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -223,7 +223,7 @@ spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 920 -100 0 1 {name=MN8
 L=0.15
-W=0.42
+W=1
 nf=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
