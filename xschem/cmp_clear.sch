@@ -22,9 +22,8 @@ has decided (smc high with ypc still high), so
 a partial rise of both s nodes during
 regeneration can't close it; opens when the
 clock falls and the latch precharges. 1 um
-leaves about 12 mV on op - on at ss where
-0.42 um left 33 to 70 mV, for about 1 fF
-more on each output} 620 -600 0 0 0.2 0.2 {}
+leaves 7 to 20 mV on op - on at ss where
+0.42 um left 33 to 70 mV} 620 -600 0 0 0.2 0.2 {}
 T {pair as mn5, gated
 by spc and ymc} 960 -240 0 0 0.2 0.2 {}
 N 100 -460 200 -460 {lab=vdda}

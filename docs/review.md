@@ -62,7 +62,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
 | the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
 | the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
-| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | open | three attempts on the preamplifier (tail doubled; tail doubled with wider loads; loads of four times the area) each broke the gain rows at ff, 1.62 V, CM 0.2 V or left sample 10 wrong (docs/failures.md) | model_sndr at tt and ss prints 0 dB for that sample, so the sndr row is missed and listed on signoff/pending with its best figures; signoff sim adc_dc --corner ss --samples 10 (extracted core, 2026-12-26, commit 97d5b74) |
+| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | fixed | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
 
 ## Found while drawing the DAC and bias leaves
 
@@ -78,6 +78,6 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 |---|---|---|---|
 | the leaves of cmp_core were typed out as grids of unconnected devices | fixed | cmp_preamp, cmp_oos, cmp_latch, ls_up and ls_dn drawn wired in xschem; their device table left the generator | netgen against the generated netlists: "Circuits match uniquely" with no property errors for all five (a changed width or mult in a scratch copy did give property errors); cmp_gain and cmp_delay at tt unchanged (gain 5.0037, 1.6532 ns, schematic, 2026-12-25); adc_dc at tt afterwards gave the same six codes |
 | the preamplifier's gain fell to 3.94 at CM 0.2 V at ff, 125 C, VDDA 1.62 V, a crossing of the ranges | fixed | 14 diode and 11 sink units in place of 8 and 6 | make crossings: gain 4.41, change over CM 8.4% there (docs/crossings.md); preamp_gain and preamp_gain_spread at every corner in CI |
-| the first drawn core's wiring (8 to 21 fF a net) made the delay 5.84 ns at ss | fixed | the latch's buffers, SR latch and ls_dn twice as wide; the StrongARM, its buffers, the SR latch and both of its shifters in two rows about one channel with their tracks written out | signoff run signoff/cmp_core.toml: 2.56, 3.88 and 1.85 ns at tt, ss and ff (extracted) |
+| the first drawn core's wiring (8 to 21 fF a net) made the delay 5.84 ns at ss | fixed | the latch's buffers, SR latch and ls_dn twice as wide, and the buffers' pmos 1.68/0.15 since the clear drivers load sm and sp; the StrongARM, its buffers, the SR latch and both of its shifters in two rows about one channel with their tracks written out | signoff run signoff/cmp_core.toml: 2.56, 3.88 and 1.85 ns at tt, ss and ff (extracted); 2.56, 3.90 and 1.82 ns with the clear (commit fc684f5) |
 | doubled level shifters leaked 2.03 uA from VDDA in power-down at ff, 125 C | fixed | ls_up back to its first sizes | make split and pd_current: 1.11 uA at ff (extracted core, signoff sim, 2026-12-25) |
 | with the drawn core the converter reads 4 LSB off at ss (1 LSB at tt and ff): the preamplifier's output pole is 7.4 ns at ss against 3.7 ns on the schematic | fixed | op and on taken apart in the layout: vssa between their tracks in channel 1, their risers at mirrored rings between strips of vssa or of the tail, the pair's drains in the middle of each cell; op to on 14.7 to 5.6 fF, the pole 6.2 ns at ss (extracted). The latch's tail 4/0.15 and ls_dn's cross-coupled pmos 1.26/0.15 keep the delay row, which the lighter outputs had cost (4.02 ns at ss) | signoff sim adc_dc --corner ss, extracted core: 0 LSB (2026-12-25); the CI run of 2026-12-25 at 2ad22bb: 0 LSB at tt, ss and ff, delay 2.57, 3.92 and 1.83 ns (extracted core) |
