@@ -29,10 +29,13 @@ xrn inn_src inn bp_rin
 Ctopp inp 0 2.7p
 Ctopn inn 0 2.7p
 
-* az from the logic at vddd; one clkc pulse, the last trial's
+* az from the logic at vddd. clkc pulses in the last two trials at the same input: as in a conversion,
+* the trial measured starts from the preamplifier that the clear left after a decision, which moves
+* the offset by -0.37 to +0.19 mV against the first trial after az (ss, 10 samples)
 Vaz az_src 0 pwl(0 {vddd} {taz} {vddd} {taz + 200p} 0)
 xraz az_src az bp_rdig
-Vclk clk_src 0 pwl(0 0 {taz + 10.5 * tper} 0 {taz + 10.5 * tper + 200p} {vddd}
+Vclk clk_src 0 pwl(0 0 {taz + 9.5 * tper} 0 {taz + 9.5 * tper + 200p} {vddd}
++ {taz + 10 * tper - 200p} {vddd} {taz + 10 * tper} 0 {taz + 10.5 * tper} 0 {taz + 10.5 * tper + 200p} {vddd}
 + {taz + 11 * tper - 200p} {vddd} {taz + 11 * tper} 0)
 xrclk clk_src clkc bp_rdig
 Vpd pd_src 0 dc 0

@@ -119,6 +119,9 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | In the first `make sine`, 3 of 32 codes were 2 LSB from the transistors' | the model held its input between the bench's 2 ns points, about 1 ns of lag at the sine's steepest samples | the exact first-order response to a ramp between points, with the input taken at the sample instant |
 | A one-unit slip in bit 8 (255 units) moved the model's SNDR at tt only to 56.4 dB | the slip is worth 0.5 LSB of DNL | the planted slip gives bit 8 bit 7's count, which the row catches by far (16.2 dB) |
 | reltol 1e-3 in model_dac, tried for time, moved the bit weights by up to 0.5% | the weights are differences of top-plate levels a millivolt apart | reltol stays at the configuration's 1e-4 |
+| trtol 20 in adc_dc, tried for CI time, saved nothing: 415 s against 423 s at ss (ngspice by hand, 2026-12-26) | the converter's time steps are set by its clock edges and the DAC's settling, not by the truncation-error estimate | not kept |
+| dac_settle with trtol 20 and a 10 ns step cap, tried for CI time, took 424 s against 248 s at ss (ngspice by hand, 2026-12-26) | not found: the runs' step counts were not compared | not kept |
+| Hand runs of the benches took 30 s (the DAC) to 188 s (pd_current's gate-level control) more than in signoff, and gave slightly different figures | signoff runs ngspice with its own .spiceinit (ngbehavior=hsa, no model check), which a hand run lacks | hand runs set SPICE_USERINIT_DIR to a folder with that .spiceinit |
 
 ## Comparator memory with mismatch
 
@@ -134,6 +137,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | With 0.42/0.15 switches the clear left 33 to 70 mV on op - on at ss, and one mismatch sample kept 0.81 and 1.09 mV of memory after a +30 and a -30 mV decision (all ten samples of adc_dc at ss still within 1 LSB, commit 8fc5172) | the pair's on-resistance is not small against the preamplifier's output resistance, which the cross-coupled sinks raise | switches 1/0.15: 7 to 20 mV left, and that sample's memory 0.55 and 0.43 mV on the same netlist (2/0.15 gave 0.54 and 0.39 mV, so 1 um was kept) |
 | With the clear the preamplifier's output pole is 6.80 ns at ss and 4.25 ns at ff, against 6.21 and 3.88 ns before (`signoff sim signoff/eurus_sar.toml cmp_gain --corner ss,ff`, extracted core, commits fc684f5 and 581512a) | op and on run out to both ends of the loads row and carry the switches: 58.3 and 55.5 fF of wiring in place of 53.2 and 51.0 fF | not mended: each trial now starts near op = on, so the slower pole costs less than the memory it replaced; the gain is unchanged (5.38 to 5.62 at ss, 4.74 to 4.93 at ff) |
 | With the clear the nominal ss codes read 973 and 420 for 972 and 419, where they were exact before (the ten samples read 972 or 973 and 419 or 420 there) | the comparator's offset after auto-zero is -0.48 mV at nominal ss and CM 0.4 V (-0.44 mV before the clear), and these two conversions end 0.47 and 0.37 mV below the next threshold, so they sit at its edge; why they were exact before the clear is not settled | not mended; the codes row (2 LSB) is met, and the offset is within its own row |
+| With the clear, model_sndr at ss printed 0 dB for mismatch samples 1 and 8: the delay bench's last trial, 0.2 mV from the offset, went the wrong way (`signoff sim signoff/eurus_sar.toml model_sndr --corner ss -j 4`, extracted core, commit fc684f5) | the offset was bisected on the first trial after az, while every later trial starts from the preamplifier that the clear left: one decision at the same input before the measured trial moved the offset by -0.37 to +0.19 mV at CM 0.4 V over the ten ss samples, and a decision at +5 or -5 mV in its place by at most 0.06 mV more | benches/cmp_offset.sp clocks the last two trials at the same input, so the offset that cmp_offset prints and the model takes is a later trial's: model_sndr 60.07 to 60.70 dB at tt, 60.07 to 60.43 dB at ss and 59.15 to 59.93 dB at ff over the ten samples (`signoff sim signoff/eurus_sar.toml model_sndr --corner C -j 6`, extracted core, 2026-12-26) |
 
 The first three attempts were made on the extracted netlist of commit 97d5b74 with the preamplifier's devices edited, at ss with the mismatch of sample 10 (a DC sweep for the gain and the model's delay transient), 2026-12-26. The clear leaves the preamplifier's devices as they were. The memory that is left was measured with the offset bisection of benches/offset.tcl on a copy of benches/cmp_offset.sp with one more clkc pulse a cycle before the last, the input held at +30 or -30 mV until then (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5); the offset moved by -0.08 and +0.16 mV at nominal ss and by up to 0.40 mV in samples 1, 9 and 10:
 
