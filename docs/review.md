@@ -13,7 +13,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 | 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); model_dac, one of model_sndr's block benches, measures each top plate's drift at three levels: 2.6 mV/us for the p plate at -0.15 V at ff, 125 C, about 0.07 LSB a trial (signoff sim model_sndr --corner ff, 2026-12-25, commit 8aa39f8), and the model integrates it over the conversion |
 | 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with VDDA and VDDD at opposite ends of their range, outside CI: codes within 1 LSB and 0.61 to 1.11 uA from VDDA in power-down (extracted core, 2026-12-25, commit 2ad22bb; docs/crossings.md) |
 | 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches at the corner and mismatch sample of the run: bit weights from carry steps of both DAC sides, tracking time constant against input level through the 1 kOhm source, top-plate leak, offset by the same bisection as cmp_offset, the delay curve from one transient with eight overdrives, and noise from cmp_noise plus the latch's own noise (latch_noise), both estimates from .noise | model_sndr at 10 samples at each corner in CI; model_agree at each corner on the six DC inputs; model_sndr prints every parameter it used in its log |
-| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.20 dB at tt, 60.18 dB at ss and 59.18 dB at ff, against 59.7 dB budgeted, apart from sample 10 at tt and ss, whose comparator fails (CI runs of 2026-12-26 at ea436bd and 16ea8d3); sndr and sndr_stretch are missed for that sample and listed on signoff/pending |
+| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.20 dB at tt, 60.18 dB at ss and 59.18 dB at ff, against 59.7 dB budgeted, apart from sample 10 at tt and ss, whose comparator fails (CI runs of 2026-12-26 at ea436bd and 16ea8d3); sndr and sndr_stretch are missed for that sample and listed on signoff/pending. With the clear of the preamplifier outputs every tt sample gives 60.06 to 60.69 dB, and at ss samples 1 and 8 print 0 dB (signoff sim model_sndr --samples 10, extracted core, commit fc684f5) |
 | 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
 | 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session | CI's time per bench in the README |
 | 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
@@ -62,7 +62,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
 | the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
 | the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
-| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | fixed | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
+| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | open | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; model_sndr --samples 10: 60.06 to 60.69 dB at tt, while at ss samples 1 and 8 still print 0 dB (no decision at 0.2 mV after +0.3 mV), so the sndr row stays on signoff/pending; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
 
 ## Found while drawing the DAC and bias leaves
 
