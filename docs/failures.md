@@ -133,6 +133,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | The first drawing of the clear failed DRC (nwell.2a, hvi.5, met3 minimum area) and the delay row, 4.03 ns at ss (`signoff run signoff/cmp_core.toml`) | the vdda drivers stood 1 um from the down-shifter's vddd wells; the lines landed on met3 pads in every channel they crossed; the drivers and their columns added 2.5 fF to sm and sp (1.27 fF of it to ymc, which switches against sm), and they moved the clock shifter and the down-shifter out by 3.8 and 4.9 um, which added 1.3 fF to clka and 0.7 fF to q and qb | 2.1 um to the down-shifter; the lines drop on met2 in one piece from channel 7 to channel 1, outside every row; the buffers' pmos 1.68/0.15, since sm and sp rise through it at ss (0.84 and 1.26 gave 4.03 and 3.95 ns on the same netlist by hand, and a wider buffer nmos made it slower). Delay 2.56, 3.90 and 1.82 ns at tt, ss and ff against 2.57, 3.92 and 1.83 ns before the clear (`signoff run signoff/cmp_core.toml`, SIGNOFF PASS, commit fc684f5) |
 | With 0.42/0.15 switches the clear left 33 to 70 mV on op - on at ss, and one mismatch sample kept 0.81 and 1.09 mV of memory after a +30 and a -30 mV decision (all ten samples of adc_dc at ss still within 1 LSB, commit 8fc5172) | the pair's on-resistance is not small against the preamplifier's output resistance, which the cross-coupled sinks raise | switches 1/0.15: 7 to 20 mV left, and that sample's memory 0.55 and 0.43 mV on the same netlist (2/0.15 gave 0.54 and 0.39 mV, so 1 um was kept) |
 | With the clear the preamplifier's output pole is 6.80 ns at ss and 4.25 ns at ff, against 6.21 and 3.88 ns before (`signoff sim signoff/eurus_sar.toml cmp_gain --corner ss,ff`, extracted core, commits fc684f5 and 581512a) | op and on run out to both ends of the loads row and carry the switches: 58.3 and 55.5 fF of wiring in place of 53.2 and 51.0 fF | not mended: each trial now starts near op = on, so the slower pole costs less than the memory it replaced; the gain is unchanged (5.38 to 5.62 at ss, 4.74 to 4.93 at ff) |
+| With the clear the macro draws 1.49 uA from VDDA in power-down at ff, 125 C, against 1.11 uA before (`signoff sim signoff/eurus_sar.toml pd_current --corner ff,tt,ss`, commits fc684f5 and 581512a) | the four driver inverters each leave one device off across the supply, and the latch buffers' pmos are twice as wide | not mended: the row (2 uA) is met, the plan's 0.5 uA was already exceeded; a longer channel in the second inverter of each chain, whose gate is not on sm or sp, is where leakage can still be taken off |
 | With the clear, model_sndr at ss gave 0 dB for samples 1 and 8: no decision within half a cycle at 0.2 mV after the +0.3 mV trial (the other eight 60.07 to 60.46 dB, `signoff sim signoff/eurus_sar.toml model_sndr --corner ss --samples 10 -j 3`, commit fc684f5) | every trial after the first follows a clear, which leaves op - on near zero (-4 to -6 mV in sample 1), while the balance that the output offset storage holds lies 65 mV away in that sample, and its preamplifier settles far slower than a trial (its output moved 1.2 mV in 31 ns for a 0.4 mV step of the input, where the nominal gain of 5.5 would give 2.2 mV). Every later trial therefore sees an offset 0.21 to 0.23 mV below the first trial's, after a +2 or a -2 mV decision alike, and model_delay takes the first trial's offset for all of them. Beyond that shift the memory is 0.01 mV between +-2 mV decisions and 0.40 mV between +-30 mV ones (8.7 mV without the clear, the switches' gates grounded in the same netlist). The comparator that failed before the clear (sample 10 of commit 581512a, the clear added after its drawn devices so that their draws stay) moved by more than 25 mV after +30 mV and moves by 2.3 mV with it | open. With the offset taken after one small decision (-0.74 mV in place of -0.52 mV) sample 1 decides every trial of the delay bench right, down to 0.2 mV (by hand at ss), so the offset that the model and cmp_offset use belongs to a trial that follows a decision. Wider switches (2 and 4 um), one switch released alike for both decisions, the lines' coupling to op, on, lp and ln taken out, or the buffers' pmos at 0.84 each changed nothing |
 | With the clear the nominal ss codes read 973 and 420 for 972 and 419, where they were exact before (the ten samples read 972 or 973 and 419 or 420 there) | the comparator's offset after auto-zero is -0.48 mV at nominal ss and CM 0.4 V (-0.44 mV before the clear), and these two conversions end 0.47 and 0.37 mV below the next threshold, so they sit at its edge; why they were exact before the clear is not settled | not mended; the codes row (2 LSB) is met, and the offset is within its own row |
 
