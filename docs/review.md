@@ -62,7 +62,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
 | the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
 | the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
-| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | open | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; model_sndr --samples 10: 60.06 to 60.69 dB at tt, while at ss samples 1 and 8 still print 0 dB (no decision at 0.2 mV after +0.3 mV: in these slow samples every trial after a clear has an offset about 0.2 mV from the first trial's, which the model's delay bench takes), so the sndr row stays on signoff/pending; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
+| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | open | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; model_sndr --samples 10: 60.06 to 60.69 dB at tt and 59.17 to 59.92 dB at ff, while at ss samples 1 and 8 still print 0 dB (no decision at 0.2 mV after +0.3 mV: in these slow samples every trial after a clear has an offset about 0.2 mV from the first trial's, which the model's delay bench takes), so the sndr row stays on signoff/pending; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
 
 ## Found while drawing the DAC and bias leaves
 
