@@ -1,6 +1,6 @@
 # EURUS-SAR datasheet
 
-EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro on SKY130 (sky130A, 1.8 V devices). It converts two inputs of 0 to 1.2 V each, so full scale is 2.4 V differential and one LSB is 2.344 mV. The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays. The comparator is a PMOS-input preamplifier with diode-connected loads, followed by output offset storage on two coupling capacitors, a StrongARM latch and an SR latch. Its offset is stored once per conversion while the input is sampled, with no signal on the top plates, and is cancelled in every one of the ten bit trials that follow. A beta-multiplier reference biases the comparator, and a synchronous SAR control on the digital supply sequences sampling, auto-zero and the trials.
+EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro on SKY130 (sky130A, 1.8 V devices). It converts two inputs of 0 to 1.2 V each, so full scale is 2.4 V differential and one LSB is 2.344 mV. The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays. The comparator is a PMOS-input preamplifier with diode-connected loads, followed by output offset storage on two coupling capacitors, a StrongARM latch and an SR latch. Its offset is stored once per conversion while the input is sampled, with no signal on the top plates, and is cancelled in every one of the ten bit trials that follow. After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so that every trial starts from a balanced preamplifier whatever the last one decided. A beta-multiplier reference biases the comparator, and a synchronous SAR control on the digital supply sequences sampling, auto-zero and the trials.
 
 ## Block diagram
 
@@ -20,13 +20,13 @@ EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC ha
                       pda (LS) ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
 ```
 
-LS marks a level shifter with no static current between VDDD and VDDA (az, clkc and PD up, cmp down).
+LS marks a level shifter with no static current between VDDD and VDDA (az, clkc and PD up, cmp down). The diagram leaves out the clear (cmp_clear): two series nmos pairs across op and on, gated from the latch's sm and sp through inverters.
 
 | block | function | source |
 |---|---|---|
 | sar_bias | weak-inversion beta multiplier, 5 uA sunk from the preamplifier's tail mirror, latch common mode vlcm; start-up injector and power-down devices | xschem/sar_bias.sch |
 | cdac | one side of the DAC: 1024 units of cap_mim_m3_1 (1 x 1 um) in binary bits 512 to 1 and a dummy, bottom-plate input switches, break-before-make switch drivers on VDDD; used twice | xschem/dac_ctl.sch, dac_sw.sch, dac_array.sch, dac_top.sch, cells/cdac.spice |
-| cmp_core | preamplifier (20 uA tail), output offset storage (two 9 x 9 um MIM capacitors and transmission-gate auto-zero switches), StrongARM and SR latch, level shifters | xschem/cmp_preamp.sch, cmp_oos.sch, cmp_latch.sch, ls_up.sch, ls_dn.sch, cells/cmp_core.spice; layout/cmp_core.tcl |
+| cmp_core | preamplifier (20 uA tail), output offset storage (two 9 x 9 um MIM capacitors and transmission-gate auto-zero switches), StrongARM and SR latch, the clear of the preamplifier's outputs after each decision, level shifters | xschem/cmp_preamp.sch, cmp_oos.sch, cmp_latch.sch, cmp_clear.sch, ls_up.sch, ls_dn.sch, cells/cmp_core.spice; layout/cmp_core.tcl |
 | sar_ctrl | sampling, auto-zero and trial sequence, 80-cycle start-up wait, output register | rtl/sar_ctrl.sv |
 | eurus_sar | the analog macro with the control's ports | cells/eurus_sar.spice |
 
@@ -188,6 +188,8 @@ The comparator core is drawn by layout/cmp_core.tcl, which places the kit's devi
 The latch path (StrongARM, its buffers, the SR latch, the clock's up-shifter xlsck and the output down-shifter xlsq) is drawn in two rows of its own at the top of the block. The NMOS row faces an upside-down PMOS row across one channel, so every pin of the latch reaches that channel directly. Only lp, ln and vssd pass through the NMOS row, lp and ln in gaps beside the input pair and vssd in a gap of the clock shifter and beyond the output shifter. The StrongARM, its buffers and the SR latch are mirrored about the axis, xlsck sits at the left end and xlsq at the right end, and the PMOS columns of each shifter sit over its NMOS columns. Each latch net has a track written out in the script. ym, clka and yp lie on met1 two tracks apart, and clka's track runs as far right as left, so that it couples into ym and yp alike. The script checks that pins closer than a via's width reach tracks two apart.
 
 The rows below the capacitors (preamplifier, auto-zero switches, power-down and auto-zero shifters) are wired from two tables in the script, one of each channel's tracks and one of every riser's place. Horizontal tracks alternate between met1 and met3, met2 stubs reach the devices, and a net that needs two channels rises through the row between them at a shared guard ring or in a gap. The script checks the tables' rules and stops on a break. op and on run the width of the loads in the channel between the loads and the pair, with vssa on the track between them and the tail's track above both, and they rise at mirrored rings between strips of vssa or of the tail, never beside a strip of the other. lp and ln rise in mirrored places to the top channel and enter the latch channel in mirrored gaps beside the input pair. Every port and the inner nets op, on, lp and ln are labelled on metal in the top cell. The picture below is drawn from the layout by `make layout-png`.
+
+The clear's four switches stand at the two ends of the loads row, one series pair at each end, in svt devices kept 1 um from the lvt loads, and op and on run out to them in the channel below the loads. Their drivers, four minimum inverters, stand beside the latch's buffers in the latch rows, so that sm and sp each carry one inverter and ym and yp nothing. The four gate lines drop on met2 in one piece from the top channel to the channel above the loads, outside every row, smc and ypc at the left and spc and ymc at the right.
 
 signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of the specification on the extracted netlist (benches/cmp_delay_core.sp). In the CI run above it ended in SIGNOFF PASS:
 
