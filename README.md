@@ -18,33 +18,33 @@ EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC ha
                       pda (LS) ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
 ```
 
-The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp).
+The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp). After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so every trial starts from a balanced preamplifier whatever the last one decided.
 
 ## Results
 
-Every figure below was made by the CI run of 2026-12-26, 02:27 to 02:57 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit 4fb94e1), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
+Every figure below was made by the CI run of 2026-12-26, 07:20 to 07:43 UTC, on a clean clone with an empty HOME (`bash .ci/run`, commit 8e831c7), read from its build/signoff/eurus_sar and build/signoff/cmp_core run folders. Both configurations ended in SIGNOFF PASS. In every transistor bench the comparator core is its layout, extracted with capacitance by Magic; the DAC and the bias are their schematics with estimated wire loads. Mismatch rows are over 30 fixed-seed samples at each corner and comparator common mode (worst common mode given), and the model's rows over 10 samples at each corner. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C; ff 1.98 V 125 C.
 
 | figure | row | limit | tt | ss | ff | from |
 |---|---|---|---|---|---|---|
-| comparator offset sigma after auto-zero | offset_az (stretch at 1 mV) | at most 2 mV | 0.61 mV | 0.56 mV | 0.72 mV | extracted core |
-| comparator offset sigma before auto-zero | offset_raw (stretch) | at most 2 mV | 4.59 mV | 4.23 mV | 4.89 mV | extracted core; missed, listed |
-| comparator delay at 1 mV overdrive | delay | at most 4 ns | 2.57 ns | 3.92 ns | 1.83 ns | extracted core |
-| comparator input noise, an estimate from .noise | noise | at most 0.6 mV rms | 0.28 mV | 0.22 mV | 0.37 mV | extracted core, estimate |
-| six DC codes, worst error | codes_tt, codes | at most 2 LSB | 0 LSB | 0 LSB | 0 LSB | whole converter, extracted core |
-| power-down current from VDDA | pd_current | at most 2 uA | 0.0018 uA | 0.0001 uA | 1.11 uA | whole converter, extracted core |
-| power at 1 MS/s | power | at most 300 uW | 94.8 uW | | | whole converter, control at gate level |
+| comparator offset sigma after auto-zero | offset_az (stretch at 1 mV) | at most 2 mV | 0.59 mV | 0.81 mV | 0.71 mV | extracted core |
+| comparator offset sigma before auto-zero | offset_raw (stretch) | at most 2 mV | 4.56 mV | 4.17 mV | 4.86 mV | extracted core; missed, listed |
+| comparator delay at 1 mV overdrive | delay | at most 4 ns | 2.56 ns | 3.90 ns | 1.82 ns | extracted core |
+| comparator input noise, an estimate from .noise | noise | at most 0.6 mV rms | 0.27 mV | 0.21 mV | 0.35 mV | extracted core, estimate |
+| six DC codes, worst error | codes_tt, codes | at most 2 LSB | 0 LSB | 1 LSB | 0 LSB | whole converter, extracted core |
+| power-down current from VDDA | pd_current | at most 2 uA | 0.0021 uA | 0.0001 uA | 1.49 uA | whole converter, extracted core |
+| power at 1 MS/s | power | at most 300 uW | 96.6 uW | | | whole converter, control at gate level |
 | bias start-up, worse of the two ramps and the pd release | startup | at most 5 us | 0.24 us | 0.33 us | 0.20 us | schematic |
-| SNDR near Nyquist, lowest sample | sndr (stretch at 59 dB) | at least 57 dB | 0 dB (sample 10), else 60.20 | 0 dB (sample 10), else 60.18 | 59.18 dB | model; missed, listed |
-| model against transistors, six DC inputs | model_agree | at most 1 LSB | 1 LSB | 0 LSB | 1 LSB | model and whole converter |
+| SNDR near Nyquist, lowest sample | sndr (stretch at 59 dB) | at least 57 dB | 60.07 dB | 60.07 dB | 59.15 dB | model |
+| model against transistors, six DC inputs | model_agree | at most 1 LSB | 1 LSB | 1 LSB | 1 LSB | model and whole converter |
 | control's bench, failed checks | sar_bench | 0 | 0 | | | RTL with the ideal model |
 | control's reset test, unknown outputs | sar_reset | 0 | 0 | | | RTL and gate level |
 | control through the OpenROAD flow | flow_violations, flow_setup, flow_hold | 0; at least 0 ns | 0; 9.50 ns; 0.11 ns | | | routed, slow and fast corners, 5% derate |
 
-The run took 30.2 minutes, over the 25 minutes that CI aims at with the model; signoff/pending lists it, and the datasheet's verification section gives the time of each bench.
+The run took 23.5 minutes on 8 cores; the datasheet's verification section gives the time of each bench.
 
-The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest.
+The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest. The only figure not met is the stretch row offset_raw, the preamplifier's own offset before the output offset storage removes it, which signoff/pending lists.
 
-The sndr row is missed. With the mismatch of sample 10 the preamplifier's gain near balance is 12 to 20 instead of about 5.5, its output is too slow to leave the last trial and the latch's kick behind, and the comparator decides a 10 mV trial wrongly in the model's delay bench at tt and ss, so that run prints 0 dB. Every other run is 59.2 to 60.5 dB. With mismatch at ss the transistor converter also reads some DC inputs 4 to 5 LSB off, which the model, having no term for this memory, does not show. Three attempts on the preamplifier are recorded in docs/failures.md, and signoff/pending lists the row with its figures.
+Without the clear, a comparator whose preamplifier gain near balance was drawn high by mismatch kept enough of its last trial to decide later trials wrongly, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md). The clear leaves one weakness: a comparator whose preamplifier gain near balance is drawn far higher than usual (one of the 30 offset samples at ss, gain 25.7) decides its MSB trial about 1.3 LSB away from its later trials, which the model does not show (the datasheet's verification section).
 
 ## Commands
 

@@ -78,33 +78,32 @@ The two supplies are independent within their range. VREF and VCM are driven fro
 
 ## Electrical characteristics
 
-Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Offset figures are over 30 fixed-seed mismatch samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), and the SNDR over 10 samples at each corner. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Every figure is from the CI run of 2026-12-26 at commit 4fb94e1 (Verification).
+Corners: tt is 1.8 V and 27 C; ss is 1.62 V, -40 C with resistors and capacitors high; ff is 1.98 V, 125 C with them low. Min and max are over the three corners, and typ is tt. Offset figures are over 30 fixed-seed mismatch samples at each corner and comparator common mode (0.2, 0.4 and 0.6 V), and the SNDR over 10 samples at each corner. The comparator core is its extracted layout in every figure marked extracted; the DAC and the bias are their schematics with estimated wire loads. Every figure is from the CI run of 2026-12-26 at commit 8e831c7 (Verification).
 
 | parameter | conditions | min | typ | max | unit | from |
 |---|---|---|---|---|---|---|
 | resolution | | | 10 | | bit | |
 | conversion rate | CLK 16 MHz | | 1 | | MS/s | |
-| SNDR | 495.4 kHz, -0.5 dBFS, lowest sample of each corner | 0 (sample 10 at tt and ss) | 0 | 59.18 | dB | model |
-| SNDR, lowest sample without the failing one | as above | 59.18 | 60.20 | 60.20 | dB | model |
-| SNDR without mismatch | tt | | 60.32 | | dB | model |
-| DC code error, worst of six inputs | Vd = ±1.08, ±0.648, ±0.216 V through 1 kOhm, no mismatch | | 0 | 0 | LSB | whole converter, extracted core |
-| model against transistors | the same six inputs | 0 | 1 | 1 | LSB | model and whole converter |
-| comparator offset after auto-zero, sigma | worst CM | 0.56 | 0.61 | 0.72 | mV | extracted core |
-| comparator offset after auto-zero, mean | | -0.41 | -0.17 | -0.17 | mV | extracted core |
-| comparator offset before auto-zero, sigma | worst CM | 4.23 | 4.59 | 4.89 | mV | extracted core |
-| comparator delay, clkc to cmp | 1 mV overdrive, worse polarity | 1.83 | 2.57 | 3.92 | ns | extracted core |
-| comparator input noise | estimate from .noise of the preamplifier plus kT/C of the storage capacitors | 0.22 | 0.28 | 0.37 | mV rms | extracted core, estimate |
+| SNDR | 495.4 kHz, -0.5 dBFS, lowest sample of each corner | 59.15 | 60.07 | 60.07 | dB | model |
+| SNDR without mismatch | tt | | 60.45 | | dB | model |
+| DC code error, worst of six inputs | Vd = ±1.08, ±0.648, ±0.216 V through 1 kOhm, no mismatch | 0 | 0 | 1 | LSB | whole converter, extracted core |
+| model against transistors | the same six inputs | 1 | 1 | 1 | LSB | model and whole converter |
+| comparator offset after auto-zero, sigma | worst CM | 0.59 | 0.59 | 0.81 | mV | extracted core |
+| comparator offset after auto-zero, mean | | -0.26 | -0.07 | -0.07 | mV | extracted core |
+| comparator offset before auto-zero, sigma | worst CM | 4.17 | 4.56 | 4.86 | mV | extracted core |
+| comparator delay, clkc to cmp | 1 mV overdrive, worse polarity | 1.82 | 2.56 | 3.90 | ns | extracted core |
+| comparator input noise | estimate from .noise of the preamplifier plus kT/C of the storage capacitors | 0.21 | 0.27 | 0.35 | mV rms | extracted core, estimate |
 | latch's own noise at the comparator input | estimate from .noise over the latch's integration time | | 0.07 | | mV rms | latch schematic, estimate |
-| preamplifier gain, lowest over CM | | 4.74 | 5.16 | 5.39 | | extracted core |
+| preamplifier gain, lowest over CM | | 4.74 | 5.16 | 5.38 | | extracted core |
 | preamplifier gain change over CM | | 2.5 | 2.5 | 4.3 | % | extracted core |
-| DAC tracking error at the sample instant | worst input and previous code | 0.011 | 0.037 | 0.090 | mV | schematic DAC |
-| DAC settled before the latch clock | | 14.0 | 19.1 | 20.1 | ns | schematic DAC |
-| total power | 1 MS/s | | 94.8 | | uW | whole converter, extracted core, control at gate level |
-| VDDA current in power-down | | 0.0001 | 0.0018 | 1.11 | uA | whole converter, extracted core |
+| DAC tracking error at the sample instant | worst input and previous code | 0.011 | 0.028 | 0.089 | mV | schematic DAC |
+| DAC settled before the latch clock | | 14.2 | 19.4 | 19.7 | ns | schematic DAC |
+| total power | 1 MS/s | | 96.6 | | uW | whole converter, extracted core, control at gate level |
+| VDDA current in power-down | | 0.0001 | 0.0021 | 1.49 | uA | whole converter, extracted core |
 | bias start-up | after a 1 us or 100 us supply ramp and after PD release, to within 2% | 0.20 | 0.24 | 0.33 | us | schematic |
 | bias current ib_pre | into the preamplifier's tail-mirror diode | 3.04 | 4.58 | 7.01 | uA | schematic |
 
-The latch noise figure is from the model_sndr run at tt without mismatch. The typ of the model agreement is the tt run (604 against 603 at Vd = +0.216 V), as is ff's, and ss agrees on every code.
+The latch noise figure is from the model_sndr run at tt without mismatch. The model and the transistors part by 1 LSB on one or two of the six inputs at each corner: 604 against the model's 603 at Vd = +0.216 V at tt, 973 against 972 at +1.08 V and 420 against 419 at -0.216 V at ss, and 972 against 971 and 604 against 603 at ff. The DC code error at ss is those two transistor codes, 973 and 420 for 972 and 419, which lie 0.47 and 0.37 mV below the next code threshold, while the comparator's threshold at nominal ss sits 0.43 mV below zero (the offset bisection of model_agree at ss).
 
 ## The model and the SNDR
 
@@ -116,24 +115,26 @@ The SNDR is shown by a real-number model of the analog macro (model/eurus_sar_mo
 | top-plate capacitance, for kT/C | a 10 fC test charge into each top plate (model_dac) |
 | tracking time constant against input level | a ramp through the 1 kOhm source (model_dac) |
 | top-plate leak at three levels | code holds (model_dac) |
-| comparator offset after auto-zero | the bisection of cmp_offset at CM 0.4 V |
+| comparator offset after auto-zero | the bisection of cmp_offset at CM 0.4 V, on a trial that follows a decision |
 | decision delay against overdrive | one transient with eight overdrives from 100 to 0.2 mV (model_delay) |
 | comparator noise, an estimate from .noise | cmp_noise, and latch_noise for the StrongARM's pair over its integration time, referred to the input |
 
 Each run prints the parameters it used in its log. model_agree runs the model and the whole transistor converter on the six DC inputs at each corner.
 
-The model has no term for a comparator that still holds part of its last trial at a decision. With the mismatch of sample 10 the preamplifier's gain near balance is 12 to 20 (5.3 to 5.5 in the other samples), because the cross-coupled sinks' current is drawn close to that of the diodes, and its output is slow enough that the last trial and the latch's kick are still on the latch side at the next decision. That sample decides a 10 mV trial after a -30 mV one wrongly in the delay bench at tt and ss, and its run prints 0 dB, so the sndr row of the specification is missed. With mismatch at ss the transistor converter also reads some DC inputs 4 to 5 LSB off (7 of 10 samples of `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74), so the model's SNDR at ss is optimistic for such samples. Three attempts on the preamplifier did not mend it without breaking its gain rows at ff, 1.62 V, CM 0.2 V (docs/failures.md).
+The comparator's memory of its last trial is held down by the clear: after each decision the preamplifier's outputs are shorted until the latch precharges, so every trial starts near balance. What is left moves the offset by up to 0.40 mV between a trial that follows a +30 mV decision and one that follows a -30 mV decision, and by 0.01 mV between +2 and -2 mV decisions (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5; docs/failures.md). The model has no term for it, nor for a comparator of unusually high preamplifier gain whose first trial decides about 3 mV away from its later ones (one offset sample of 30 at ss, Verification). Because every trial but the first follows a clear, the offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input. Before the clear, a comparator whose preamplifier gain near balance was 12 to 20 (mismatch sample 10) kept so much of its last trial that it decided a 10 mV trial wrongly after a -30 mV one, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md).
 
 ### The transistor converter on the sine
 
 `make sine` converts 32 samples of the same near-Nyquist sine on the whole transistor converter, with the extracted core, and compares each code with the model's on the same input samples. The codes are compared with each other, not with the ideal ones, since both follow the sampled value.
 
-| corner | run | equal | 1 LSB apart | 2 to 5 LSB apart |
+| corner | run | equal | 1 LSB apart | 2 LSB or more apart |
 |---|---|---|---|---|
-| tt | 2026-12-25, commit df0f161 | 20 | 12 | 0 |
-| ss | 2026-12-26 at 00:50 UTC, the circuits and model of commit ea436bd | 9 | 19 | 5 (2, 3, 3, 4 and 5 LSB) |
+| tt | 2026-12-26 at 06:47 UTC, commit f9c2cce, with the clear | 18 | 14 | 0 |
+| ss | the same run | 9 | 23 | 0 |
+| tt | 2026-12-25, commit df0f161, before the clear | 20 | 12 | 0 |
+| ss | 2026-12-26 at 00:50 UTC, the circuits and model of commit ea436bd, before the clear | 9 | 19 | 5 (2, 3, 3, 4 and 5 LSB) |
 
-At ss the model and the transistors part by up to 5 LSB on the sine, where the six DC inputs agree exactly. The ss run is the evidence that the model misses a dynamic term at the slow corner.
+Before the clear the model and the transistors parted by up to 5 LSB on the sine at ss, where the six DC inputs agreed exactly: the comparator's memory, which the model has no term for. With the clear no code is more than 1 LSB from the model's at either corner, and the mean difference is 0.06 LSB at tt and -0.03 LSB at ss. The transistor transient has no noise while the model draws its own, so single-LSB differences are expected where a sample lies near a code edge. Each corner's transistor run took about 27 minutes.
 
 ## Power
 
@@ -141,12 +142,12 @@ Power is measured at tt over two conversions, with the control as its gate-level
 
 | supply | blocks | power |
 |---|---|---|
-| VDDA | bias, preamplifier, latch, level shifters | 52.0 uW |
-| VDDD | control, DAC switch drivers | 36.0 uW |
+| VDDA | bias, preamplifier, latch, clear, level shifters | 53.9 uW |
+| VDDD | control, DAC switch drivers | 35.8 uW |
 | VREF | DAC | 6.8 uW |
-| total | | 94.8 uW |
+| total | | 96.6 uW |
 
-VDDA carries the bias and the preamplifier's 20 uA tail. The latch draws current only while it decides.
+VDDA carries the bias and the preamplifier's 20 uA tail. The latch and the clear's drivers draw current only when they switch.
 
 ## Power-down
 
@@ -154,20 +155,20 @@ PD is a VDDD-level pin. It holds the control in reset, and the comparator core s
 
 | current in power-down | tt | ss | ff | unit |
 |---|---|---|---|---|
-| VDDA | 0.0018 | 0.0001 | 1.11 | uA |
+| VDDA | 0.0021 | 0.0001 | 1.49 | uA |
 | VDDD | 6.3 | 5.2 | 44 | uA |
 
-VDDD's current is the leakage of the control's standard cells and of the DAC's switch drivers, which the specification does not bound.
+VDDD's current is the leakage of the control's standard cells and of the DAC's switch drivers, which the specification does not bound. At ff, 125 C, VDDA's current is leakage, 0.38 uA of it from the clear's four driver inverters and the wider latch buffers.
 
 ## Area
 
 | part | area | from |
 |---|---|---|
-| comparator core | 8052 um2 | extracted layout (cmp_core.area_um2) |
+| comparator core | 9125 um2 | extracted layout (cmp_core.area_um2) |
 | SAR control | 2514 um2 of cells (273 cells, 67 of them taps), 5260 um2 die | sky130_fd_sc_hd flow |
 | DAC capacitors, both sides | at least 6940 um2 | 2048 units of 1 x 1 um at the kit's 0.84 um capacitor spacing, not drawn |
 
-The DAC's switches and the bias are not drawn yet, so the macro's area is known only as more than the sum above, about 20,200 um2, against the 0.05 mm2 of the plan.
+The DAC's switches and the bias are not drawn yet, so the macro's area is known only as more than the sum above, about 21,300 um2, against the 0.05 mm2 of the plan.
 
 ## SAR control
 
@@ -197,10 +198,10 @@ signoff/cmp_core.toml signs off the drawn core on its own, with the delay row of
 |---|---|
 | DRC, KLayout deck and Magic's full rules | 0 errors |
 | LVS, Magic and netgen | match |
-| cmp_core.area_um2 | 8052 |
-| cmp_core.wiring_fF, all extracted wiring capacitance | 451 |
+| cmp_core.area_um2 | 9125 |
+| cmp_core.wiring_fF, all extracted wiring capacitance | 528 |
 | planted slip layout_cc_plates_reversed | caught by LVS |
-| comparator delay at 1 mV, extracted core, limit 4 ns | 2.57 ns at tt, 3.92 ns at ss, 1.83 ns at ff |
+| comparator delay at 1 mV, extracted core, limit 4 ns | 2.56 ns at tt, 3.90 ns at ss, 1.82 ns at ff |
 
 The latch nets carried the following capacitance in the extracted netlist of commit c29e112, where the clock's up-shifter was still drawn at twice its present width (every capacitor on the net added, devices' own contacts and strips included).
 
@@ -211,15 +212,15 @@ The latch nets carried the following capacitance in the extracted netlist of com
 | xlat_dm, xlat_dp | 8.1, 8.0 | xlsq_x, xlsq_xb | 6.1, 6.3 |
 | xlat_ym, xlat_yp | 10.4, 10.1 | xlsck_x, xlsck_xb | 6.1, 6.1 |
 
-The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is -0.17 mV at tt, -0.41 to -0.42 mV at ss and -0.22 mV at ff, beside the sigma that the row judges. The preamplifier's outputs carry 27 and 28 fF to vssa and 5.6 fF from op to on in the extracted netlist, so its output pole is 6.2 ns at ss (signoff sim cmp_gain, extracted) against 2.8 to 3.7 ns on the schematic. In the first drawing op and on were coupled by 14.8 fF, the pole was 7.4 ns at ss and the codes read 4 LSB off there (the failure notes). Every converter bench simulates this extracted core.
+The drawn core has a systematic offset that the schematic lacks. Over the 30 samples of the CI run the mean offset after auto-zero is -0.07 mV at tt, -0.25 to -0.26 mV at ss and -0.16 to -0.17 mV at ff, beside the sigma that the row judges. The preamplifier's outputs carry 58.3 and 55.5 fF of extracted wiring capacitance, 5 fF more than before op and on were run out to the clear's switches, so its output pole is 6.8 ns at ss (signoff sim cmp_gain, extracted, commit fc684f5; 6.2 ns before the clear) against 2.8 to 3.7 ns on the schematic. In the first drawing op and on were coupled by 14.8 fF, the pole was 7.4 ns at ss and the codes read 4 LSB off there (the failure notes). Every converter bench simulates this extracted core.
 
 ![comparator core](cmp_core_layout.png)
 
 ## Curves
 
-The curves are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the run folders of the CI run of commit 4fb94e1.
+The curves are drawn by `make plots` (scripts/plots.tcl, gnuplot) from the run folders of the CI run of commit 8e831c7.
 
-The model's output spectrum at its lowest SNDR among the runs that converted (ff, sample 6, 59.2 dB), 4096 conversions without a window:
+The model's output spectrum at its lowest SNDR (ff, sample 9, 59.15 dB), 4096 conversions without a window:
 
 ![model spectrum](plot_spectrum.png)
 
@@ -239,35 +240,35 @@ Bias current into the preamplifier's tail mirror after a 1 us and a 100 us suppl
 
 ### Comparator core, schematic and extracted
 
-The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-25 at 23:08 UTC on commit 376510d, and the extracted figures from the CI run of 4fb94e1; the comparator core is the same at both commits. Offset is the sigma of 30 samples at the worst comparator common mode.
+The schematic figures are from `signoff sim signoff/eurus_sar.toml cmp_offset cmp_delay --schematic` of 2026-12-26 at 07:46 UTC on commit 8e831c7, and the extracted figures from the CI run of the same commit. Offset is the sigma of 30 samples at the worst comparator common mode.
 
 | figure | limit | tt schematic | tt extracted | ss schematic | ss extracted | ff schematic | ff extracted |
 |---|---|---|---|---|---|---|---|
-| offset sigma after auto-zero | at most 2 mV | 0.50 mV | 0.61 mV | 0.51 mV | 0.56 mV | 0.53 mV | 0.72 mV |
-| offset sigma before auto-zero | at most 2 mV (stretch) | 4.37 mV | 4.59 mV | 3.97 mV | 4.23 mV | 4.78 mV | 4.89 mV |
-| delay at 1 mV overdrive | at most 4 ns | 1.54 ns | 2.57 ns | 2.20 ns | 3.92 ns | 1.14 ns | 1.83 ns |
+| offset sigma after auto-zero | at most 2 mV | 0.43 mV | 0.59 mV | 0.42 mV | 0.81 mV | 0.51 mV | 0.71 mV |
+| offset sigma before auto-zero | at most 2 mV (stretch) | 4.68 mV | 4.56 mV | 4.27 mV | 4.17 mV | 4.99 mV | 4.86 mV |
+| delay at 1 mV overdrive | at most 4 ns | 1.51 ns | 2.56 ns | 2.14 ns | 3.90 ns | 1.12 ns | 1.82 ns |
 
-The extracted core is slower than its schematic because the drawn wiring loads the preamplifier's outputs and the latch nets, and its offset sigma is up to 0.2 mV larger, with a mean of -0.17 to -0.42 mV that the schematic lacks.
+The extracted core is slower than its schematic because the drawn wiring loads the preamplifier's outputs and the latch nets, and its offset sigma after auto-zero is up to 0.4 mV larger, with a mean of -0.07 to -0.26 mV that the schematic lacks. At ss one of the 30 extracted samples (30) reads +2.7 to +2.9 mV after auto-zero: its preamplifier's gain near balance is 25.7 where the others lie near 5.5, and the same bisection on the first trial after auto-zero gives -0.12 to -0.27 mV for it (the deck without the earlier clkc pulse, signoff sim cmp_offset --corner ss --samples 30, 2026-12-26, commit 8e831c7). That comparator's MSB trial thus decides about 3 mV (1.3 LSB) away from its later trials, an error at mid-scale that the model, with one offset for every trial, does not show. Without that sample the ss sigma is 0.56 to 0.57 mV, and on the first trial after auto-zero it is 0.52 to 0.53 mV with it.
 
 ### CI time
 
-The CI run of 2026-12-26 at commit 4fb94e1 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 30.2 minutes, from 02:27 to 02:57 UTC, and ended green: SIGNOFF PASS for cmp_core and SIGNOFF OPEN for eurus_sar, with the sndr row on the pending list. That is over the 25 minutes that CI aims at with the model. Building, drawing the core and the 74 measurement tests come first, and signoff/cmp_core.toml takes about 70 s. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, for 9 minutes, the converter and model benches after them, and its four planted faults last (107 s). Times per run are read from each run folder's files, and add up to about 12,600 core-seconds in signoff/eurus_sar.toml.
+The CI run of 2026-12-26 at commit 8e831c7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 23.5 minutes (1408 s), from 07:20 to 07:43 UTC, and ended in SIGNOFF PASS for both configurations. Building, drawing the core, the 74 measurement tests and signoff/cmp_core.toml took the first minute. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, from 07:21 to 07:30, the converter, model and control benches after them until 07:42:38, and its four planted faults last (44 s). Times per run are read from each run folder's files, and add up to about 10,100 core-seconds in signoff/eurus_sar.toml.
 
 | bench | runs | each run | core-seconds |
 |---|---|---|---|
-| cmp_offset | 270 | 12 to 25 s | 4213 |
-| model_sndr | 31 | 102 to 149 s | 3834 |
-| model_agree | 3 | 457 to 519 s | 1468 |
-| adc_dc | 3 | 299 to 314 s | 925 |
-| adc_ramp | 6 | 131 to 144 s | 821 |
-| dac_settle | 3 | 174 to 225 s | 624 |
-| power | 1 | 254 s | 254 |
-| pd_current | 3 | 62 to 73 s | 202 |
-| cmp_delay | 3 | 40 to 59 s | 157 |
-| sar_flow | 1 | 118 s | 118 |
-| bias_startup, cmp_gain, cmp_noise, sar_bench, sar_reset | 14 | under 2 s | 11 |
+| cmp_offset | 270 | 13.5 to 23.0 s | 4539 |
+| model_sndr | 31 | 62 to 82 s | 2183 |
+| model_agree | 3 | 318 to 325 s | 960 |
+| adc_dc | 3 | 278 to 299 s | 870 |
+| adc_ramp | 6 | 94 to 108 s | 608 |
+| dac_settle | 3 | 104 to 146 s | 368 |
+| power | 1 | 237 s | 237 |
+| cmp_delay | 3 | 34 to 41 s | 116 |
+| pd_current | 3 | 32 to 41 s | 113 |
+| sar_flow | 1 | 89 s | 89 |
+| bias_startup, cmp_gain, cmp_noise, sar_bench, sar_reset | 14 | under 2 s | 10 |
 
-The model's DAC bench takes most of each model_sndr run (about 75 to 100 s of it). At a 2 ns step in place of 1 ns it gave the same bit weights to 0.02% and saved only 7% of its time. The offset bisections ran 12 to 25 s each here against 8 to 19 s in the CI run of 2026-12-25 at 2ad22bb, on the same deck settings. The two earlier CI runs of this work took 34 minutes (ea436bd, with one other simulation beside it) and 28.8 minutes (16ea8d3).
+The run before it, at 4fb94e1, took 30.2 minutes and about 12,600 core-seconds. Three changes took the time off: the offset bisection starts from 4 sigma of the measured offsets (3.2 mV) with a 50 ns step cap in the quiet cycles and repeats one trial in place of three, the model's DAC bench runs at trtol 20 with a 10 ns cap (40% faster, the same bit weights within 0.01 LSB), and pd_current averages over 0.25 to 0.5 us. The comparator's clear and the decision that now precedes each measured trial made every offset bisection slower, 13.5 to 23 s against 6.7 to 11 s on the core before the clear (signoff sim cmp_offset at tt with 8 samples and at ss with 2, 2026-12-26, commit 581512a), which took back part of that. The earlier CI runs of this work took 34 minutes (ea436bd, with one other simulation beside it) and 28.8 minutes (16ea8d3).
 
 ### Runs
 
@@ -276,7 +277,11 @@ The model's DAC bench takes most of each model_sndr run (about 75 to 100 s of it
 | CI, 2026-12-25, commit 2ad22bb, 14.5 min | the drawn core in every converter bench; every binding row met before the model and the control's benches existed |
 | CI, 2026-12-26, commit ea436bd, 34 min | the model, its benches and the control's benches; the sndr row missed for mismatch sample 10 |
 | CI, 2026-12-26, commit 16ea8d3, 28.8 min | the same figures with ib_pre's stand-in load of one lvt diode |
-| CI, 2026-12-26, commit 4fb94e1, 30.2 min | the figures of this datasheet |
-| `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74 | 4 to 5 LSB errors in 7 of 10 mismatch samples at ss (docs/failures.md) |
-| `make sine` at tt, 2026-12-25, commit df0f161, and at ss, 2026-12-26 | the model against the transistors on the sine (above) |
+| CI, 2026-12-26, commit 4fb94e1, 30.2 min | the last run before the clear; sndr missed for sample 10 at tt and ss |
+| CI, 2026-12-26, commit 8e831c7, 23.5 min | the figures of this datasheet, with the clear; SIGNOFF PASS for both configurations |
+| `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74 | 4 to 5 LSB errors in 7 of 10 mismatch samples at ss, before the clear (docs/failures.md) |
+| `signoff sim adc_dc --corner ss --samples 10 -j 3`, 2026-12-26, commit fc684f5 | with the clear, every code of the ten ss samples within 1 LSB (docs/failures.md) |
+| `make sine` at tt, 2026-12-25, commit df0f161, and at ss, 2026-12-26 | the model against the transistors on the sine, before the clear (above) |
+| `make sine` at tt and ss, 2026-12-26 at 06:47 UTC, commit f9c2cce | the same with the clear: no code more than 1 LSB apart (above) |
 | `make crossings` and `make split`, 2026-12-25, commit 2ad22bb | docs/crossings.md |
+| `make crossings` and `make split`, 2026-12-26 at 07:56 and 08:01 UTC, commit 8e831c7 | every row met at the five crossings and with split supplies, with the clear (docs/crossings.md) |

@@ -109,7 +109,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 
 | what failed | cause | fix |
 |---|---|---|
-| With the model and the control's benches CI took 34 minutes at ea436bd (one other simulation beside it) 28.8 minutes at 16ea8d3 and 30.2 minutes at 4fb94e1 on a quiet machine, over the 25 minutes it aims at | the model's 31 runs each simulate the whole DAC for 2 us (about 100 s), model_agree runs the whole converter at each corner, and the 270 offset bisections ran a third slower than in the run of 2ad22bb on the same deck | the DAC bench at a 2 ns step (the same bit weights to 0.02%, 7% faster); not mended further, and listed on signoff/pending |
+| With the model and the control's benches CI took 34 minutes at ea436bd (one other simulation beside it) 28.8 minutes at 16ea8d3 and 30.2 minutes at 4fb94e1 on a quiet machine, over the 25 minutes it aims at | the model's 31 runs each simulate the whole DAC for 2 us (about 100 s), model_agree runs the whole converter at each corner, and the 270 offset bisections ran a third slower than in the run of 2ad22bb on the same deck | the DAC bench at a 2 ns step (the same bit weights to 0.02%, 7% faster) did not close it; then the offset bisection from 4 sigma of the measured offsets (3.2 mV) with a 50 ns step cap and one repeat trial, the DAC bench at trtol 20 with a 10 ns cap, and pd_current over 0.25 to 0.5 us: 23.5 minutes and about 10,100 core-seconds in the CI run of 2026-12-26 at 8e831c7, with the clear's slower bisections in it |
 | The model's SNDR was 56.1 to 56.3 dB at tt with mismatch | the bit weights came from single-bit steps that swing the top plate by up to 0.55 V, where its parasitic capacitance differs, so the MSB read 0.6% short | weights from carry steps (512 + 2^k - 1 to 512 + 2^k), each about one LSB near VCM, as in a decision: 60.4 dB |
 | Bit 0's step was off by up to 7% on one side | a line was fitted 40 ns after the 0 to 512 step, while the reference pin was still recovering | code 512 is held 200 ns first, and each level is read 39 ns after its edge |
 | The delay bench gave no value in 7 of 10 samples | the SR latch started high, so the first trial did not move cmp | a leading trial sets cmp low |
@@ -139,6 +139,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | With the clear the macro draws 1.49 uA from VDDA in power-down at ff, 125 C, against 1.11 uA before (`signoff sim signoff/eurus_sar.toml pd_current --corner ff,tt,ss`, commits fc684f5 and 581512a) | the four driver inverters each leave one device off across the supply, and the latch buffers' pmos are twice as wide | not mended: the row (2 uA) is met, the plan's 0.5 uA was already exceeded; a longer channel in the second inverter of each chain, whose gate is not on sm or sp, is where leakage can still be taken off |
 | With the clear, model_sndr at ss gave 0 dB for samples 1 and 8: no decision within half a cycle at 0.2 mV after the +0.3 mV trial (the other eight 60.07 to 60.46 dB, `signoff sim signoff/eurus_sar.toml model_sndr --corner ss --samples 10 -j 3`, commit fc684f5) | every trial after the first follows a clear, which leaves op - on near zero (-4 to -6 mV in sample 1), while the balance that the output offset storage holds lies 65 mV away in that sample, and its preamplifier settles far slower than a trial (its output moved 1.2 mV in 31 ns for a 0.4 mV step of the input, where the nominal gain of 5.5 would give 2.2 mV). Every later trial therefore sees an offset 0.21 to 0.23 mV below the first trial's, after a +2 or a -2 mV decision alike, and model_delay takes the first trial's offset for all of them. Beyond that shift the memory is 0.01 mV between +-2 mV decisions and 0.40 mV between +-30 mV ones (8.7 mV without the clear, the switches' gates grounded in the same netlist). The comparator that failed before the clear (sample 10 of commit 581512a, the clear added after its drawn devices so that their draws stay) moved by more than 25 mV after +30 mV and moves by 2.3 mV with it | benches/cmp_offset.sp clocks the last two trials at the same input, so the offset that cmp_offset prints and the model takes is that of a trial that follows a decision. Over the ten ss samples at CM 0.4 V it moved by -0.37 to +0.19 mV against the first trial's, and a decision at +5 or -5 mV in place of the same input moved it by at most 0.06 mV more (signoff sim cmp_offset --corner ss --samples 10 on each deck). model_sndr then gave 60.07 to 60.70 dB at tt, 60.07 to 60.43 dB at ss and 59.15 to 59.93 dB at ff over the ten samples (`signoff sim signoff/eurus_sar.toml model_sndr --corner C -j 6`, extracted core, commit f9c2cce). Wider switches (2 and 4 um), one switch released alike for both decisions, the lines' coupling to op, on, lp and ln taken out, or the buffers' pmos at 0.84, each tried first, changed nothing |
 | With the clear the nominal ss codes read 973 and 420 for 972 and 419, where they were exact before (the ten samples read 972 or 973 and 419 or 420 there) | the comparator's offset after auto-zero is -0.48 mV at nominal ss and CM 0.4 V (-0.44 mV before the clear), and these two conversions end 0.47 and 0.37 mV below the next threshold, so they sit at its edge; why they were exact before the clear is not settled | not mended; the codes row (2 LSB) is met, and the offset is within its own row |
+| With the clear, one of the 30 cmp_offset samples at ss (sample 30) reads +2.7 to +2.9 mV after auto-zero, where the first trial after auto-zero reads -0.12 to -0.27 mV for it; the other 29 move by -0.41 to +0.35 mV between the two (CI run of 2026-12-26 at 8e831c7, and `signoff sim signoff/eurus_sar.toml cmp_offset --corner ss --samples 30` on the deck without the earlier clkc pulse) | its preamplifier's gain near balance is 25.7 (5.4 nominal). The mechanism measured in the model's ss sample 1 above would give this: the clear takes op - on to near zero while the balance that the offset storage holds lies far from it, and a preamplifier of that gain settles too slowly to return within a trial; the waveforms of sample 30 were not examined | not mended: the offset_az row is met (0.81 mV sigma at ss), but that comparator's MSB trial decides about 1.3 LSB away from its later ones, a mid-scale error that the model does not show, since it takes one offset for every trial; a clear that returns the outputs to their auto-zero state, not to each other, is where to start |
 
 The first three attempts were made on the extracted netlist of commit 97d5b74 with the preamplifier's devices edited, at ss with the mismatch of sample 10 (a DC sweep for the gain and the model's delay transient), 2026-12-26. The clear leaves the preamplifier's devices as they were. The memory that is left was measured with the offset bisection of benches/offset.tcl on a copy of benches/cmp_offset.sp with one more clkc pulse a cycle before the last, the input held at +30 or -30 mV until then (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5); the offset moved by -0.08 and +0.16 mV at nominal ss and by up to 0.40 mV in samples 1, 9 and 10:
 

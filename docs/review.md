@@ -11,11 +11,11 @@ The plan was reviewed before design work, and a second set of cases came in late
 | 3 | the start-up fights the power-down clamps | high | pd opens the injector through a series device and holds its gate low through the NOR; the sense node is re-armed low, not forced to the running state, because nothing would discharge it after release and the bias would not start again; nothing flows, since the sense device is off in power-down | pd_current at every corner; bias_startup releases pd and times the restart |
 | 4 | bias_startup passes when the bias never starts | high | no figure unless the final current lies in 3 to 8 uA and stays flat for 10 us after the ramp; the worse of ramp and pd release is printed | tests/test_settle.tcl (a bias stuck at zero and one still rising give no figure); the planted fault startup_sense_cap_oversized (a slow start, 6 us at tt, which the bench times and the row fails); amended after the first landing: a bias that never settles now prints its whole window as the figure, and the planted fault startup_injector_gate_grounded is caught (case 4 of the review of the whole converter) |
 | 5 | in the bit-9 trial a top plate goes below VSSA and smpt leaks | medium | smpt is an nfet_01v8 of L = 0.5, W = 5: about 5 nA at ff, 125 C with the plate at -0.14 V, 0.1 mV a trial | codes at every corner with Vd = +1.08 and -1.08 V (adc_dc); model_dac, one of model_sndr's block benches, measures each top plate's drift at three levels: 2.6 mV/us for the p plate at -0.15 V at ff, 125 C, about 0.07 LSB a trial (signoff sim model_sndr --corner ff, 2026-12-25, commit 8aa39f8), and the model integrates it over the conversion |
-| 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with VDDA and VDDD at opposite ends of their range, outside CI: codes within 1 LSB and 0.61 to 1.11 uA from VDDA in power-down (extracted core, 2026-12-25, commit 2ad22bb; docs/crossings.md) |
+| 6 | no level shifting between VDDD and VDDA | medium | ls_up (az, clkc) and ls_dn (cmp), cross-coupled, no static current | `make split` runs pd_current and adc_dc with VDDA and VDDD at opposite ends of their range, outside CI: codes within 1 LSB and 0.80 to 1.49 uA from VDDA in power-down (extracted core, with the clear, 2026-12-26, commit 8e831c7; 0.61 to 1.11 uA before it; docs/crossings.md) |
 | 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches at the corner and mismatch sample of the run: bit weights from carry steps of both DAC sides, tracking time constant against input level through the 1 kOhm source, top-plate leak, offset by the same bisection as cmp_offset, the delay curve from one transient with eight overdrives, and noise from cmp_noise plus the latch's own noise (latch_noise), both estimates from .noise | model_sndr at 10 samples at each corner in CI; model_agree at each corner on the six DC inputs; model_sndr prints every parameter it used in its log |
-| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.20 dB at tt, 60.18 dB at ss and 59.18 dB at ff, against 59.7 dB budgeted, apart from sample 10 at tt and ss, whose comparator fails (CI runs of 2026-12-26 at ea436bd and 16ea8d3); sndr and sndr_stretch are missed for that sample and listed on signoff/pending. With the clear of the preamplifier outputs every tt sample gives 60.06 to 60.69 dB, and at ss samples 1 and 8 print 0 dB (signoff sim model_sndr --samples 10, extracted core, commit fc684f5) |
+| 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.07 dB at tt, 60.07 dB at ss and 59.15 dB at ff, against 59.7 dB budgeted, with the clear of the preamplifier outputs (CI run of 2026-12-26 at 8e831c7); before the clear, sample 10 at tt and ss printed 0 dB (CI runs at ea436bd, 16ea8d3 and 4fb94e1) |
 | 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
-| 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session | CI's time per bench in the README |
+| 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session; the offset bisection from 4 sigma of the measured offsets with a 50 ns step cap, the model's DAC bench at trtol 20 | the CI run of 2026-12-26 at 8e831c7 took 23.5 minutes and about 10,100 core-seconds on 8 cores; the time of each bench is in the datasheet's verification section |
 | 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
 | 12 | the bias current spread was understated | medium | weak-inversion beta multiplier, I = n UT ln 8 / R | bias_startup prints ib_ua at every corner |
 
@@ -43,7 +43,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | 2 | the MSB bottom plate floats 13 to 23 ns between VREF and VSSA, so the top plates settle only 4.7 ns before the latch clock at ss and 125 C, and topn undershoots to -0.355 V at ss, -40 C | fixed | the VSSA delay is one fixed minimum stage followed by buffers sized for the bit; the VREF pmos is 3.75 times wider and the VSSA nmos is a minimum device with a res_high_po in series, so no plate falls faster than the plates on VREF recover | dac_settle_margin (at least 10 ns): 19.6, 14.4 and 19.2 ns at tt, ss and ff, 12.3 ns at ss and 125 C (9.9 ns at ss before); dac_top_undershoot (at least -0.2 V): -0.184, -0.194 and -0.158 V, -0.172 V at ss and 125 C (-0.413 V at ss before); dac_break_before_make and dac_vssa_after_vref (each at least 0.5 ns) |
 | 3 | PD entered the VDDD control at the VDDA level: with VDDA 1.62 V and VDDD 1.98 V at ff, 125 C the first gate drew 298 nA from VDDD (finding 15) | fixed | PD is a VDDD-level pin into the control; a fourth ls_up in cmp_core makes its VDDA copy (pda) for the preamplifier and the bias | pd_current at every corner prints iddd_ua beside idda_ua; `make split` runs pd_current and adc_dc with VDDD 1.62 V against VDDA 1.98 V and the reverse at ff, 125 C (docs/crossings.md) |
 | 4 | the planted slip with the start-up injector's gate grounded left the bias at zero, the bench gave no figure, and signoff counted the run as a crash, not a catch (amended finding 4) | fixed | a bias that never settles reads as its whole 40 us window, and the final bias current is printed against a project row of 3 to 8 uA | tests/test_settle.tcl (a record stuck at zero and one still rising give their window, and the post prints 15 us and 3e-6 uA for a stuck record); the planted slip startup_injector_gate_grounded, now a [[fault]] that signoff counts as caught (40 us, 1.9e-5 uA at tt) |
-| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); the CI run of 2026-12-25 at 2ad22bb, with the extracted core, took 14.5 minutes (868 s) and about 6,300 core-seconds on 8 cores, its longest run 387 s (adc_dc); the time per bench is in the README |
+| 5 | CI took 40 minutes, 71% of it in cmp_offset's 0.2 ns step (finding 10) | fixed | offset bisection at a 5 ns step (reltol 1e-5 kept); KLU in the converter decks; pd_current's window at 0.5 to 1 us, later 0.25 to 0.5 us; the 16-cycle wait of case 6 | 27 samples of cmp_offset (3 at each corner and CM) gave the same vos_az and vos_raw to 0.1 uV at both steps, in 165 core-seconds in place of 960 (signoff sim --samples 3, schematic, 2026-12-25); the CI run of 2026-12-25 at 2ad22bb, with the extracted core, took 14.5 minutes (868 s) and about 6,300 core-seconds on 8 cores, its longest run 387 s (adc_dc); with the model and the control's benches the CI run of 2026-12-26 at 8e831c7 took 23.5 minutes, and the time per bench is in the datasheet's verification section |
 | 6 | the 80-cycle start-up wait filled about 71% of every converter run (finding 17) | fixed | WAIT is a parameter of sar_ctrl, 80 in the product; the converter benches' build (scripts/build_logic.tcl) sets 16 cycles, 1 us, three times the slowest bias start-up (0.32 us at ss, bias_startup) | bias_startup's row bounds the start-up that the short wait covers; the control's own bench with the product's 80 cycles is not built yet |
 
 ## Findings on the plan for the drawn core
@@ -52,7 +52,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 |---|---|---|---|---|
 | 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
 | 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the datasheet's verification section; sar_bench builds the control with the product's 80-cycle wait and requires the first DONE on the 82nd rising edge after each release of RST_N or PD |
-| 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); caught again in the CI run of 2026-12-26 at ea436bd (faults 4 of 4) |
+| 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); caught again in the CI runs of 2026-12-26 at ea436bd and 8e831c7 (faults 4 of 4) |
 | 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
 
 ## The control and the model
@@ -62,7 +62,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
 | the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
 | the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
-| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | open | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; model_sndr --samples 10: 60.06 to 60.69 dB at tt and 59.17 to 59.92 dB at ff, while at ss samples 1 and 8 still print 0 dB (no decision at 0.2 mV after +0.3 mV: in these slow samples every trial after a clear has an offset about 0.2 mV from the first trial's, which the model's delay bench takes), so the sndr row stays on signoff/pending; the offset after a +-30 mV decision moves by up to 0.40 mV at ss (docs/failures.md) |
+| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | fixed | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines. The offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input, as every trial but the first is in a conversion | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; in the CI run of 2026-12-26 at 8e831c7 every model_sndr run converts (59.15 to 60.70 dB over 10 samples at each corner), model_agree is within 1 LSB at each corner and the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; `make sine` at tt and ss (commit f9c2cce): no code more than 1 LSB from the model's, where 5 of 32 were 2 to 5 LSB apart at ss before the clear; the offset after a +-30 mV decision still moves by up to 0.40 mV at ss (docs/failures.md) |
 
 ## Found while drawing the DAC and bias leaves
 
