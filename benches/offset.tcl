@@ -9,9 +9,10 @@ namespace eval offset {
     variable tdec [expr {$taz + 11 * $tper - 1e-9}]
     variable tstop [expr {$taz + 11 * $tper}]
 
-    # 4 sigma of the offsets met so far (0.77 mV rms of the latch's part, 0.67 mV after auto-zero,
-    # 270 samples on the extracted core), to 20 uV; a bracket that holds no crossing is doubled up
-    # to three times (to +-25.6 mV)
+    # 4 sigma of the offsets met before the clear (0.77 mV rms of the latch's part, 0.67 mV after
+    # auto-zero, 270 samples on the extracted core), to 20 uV. With the clear the sigma after auto-zero
+    # is up to 0.81 mV at ss, whose 4 sigma lies inside the first doubling; a bracket that holds no
+    # crossing is doubled up to three times (to +-25.6 mV)
     variable bracket 3.2e-3
     variable tol 20e-6
     variable expand 3

@@ -127,7 +127,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 
 | what failed | cause | fix |
 |---|---|---|
-| In the model's delay bench at tt and at ss the comparator of mismatch sample 10 decided a 10 mV trial after a -30 mV one wrongly, and the run gave no figure | that sample's preamplifier has a gain near balance of 12 to 13 at tt and 16 to 20 at ss, against 5.3 to 5.5 for the other samples (the cross-coupled sinks' current against the diodes' moved by mismatch, a ratio nearer 1), so its output pole is about three times slower and the last trial and the latch's kick are still on lp - ln at the decision (0.17 of the last trial's step, fitted from lp - ln before each decision) | mended by the clear of the preamplifier outputs (attempt 4 below), with the offset taken on a trial that follows a decision (below): every sample at every corner converts, 59.15 to 60.70 dB over the ten samples of each corner (signoff sim model_sndr, extracted core, commit f9c2cce); a comparator that misses or inverts a decision in the delay bench still prints 0 dB, which fails the sndr row |
+| In the model's delay bench at tt and at ss the comparator of mismatch sample 10 decided a 10 mV trial after a -30 mV one wrongly, and the run gave no figure | that sample's preamplifier has a gain near balance of 12 to 13 at tt and 16 to 20 at ss, against 5.3 to 5.5 for the other samples (the cross-coupled sinks' current against the diodes' moved by mismatch, a ratio nearer 1), so its output pole is about three times slower and the last trial and the latch's kick are still on lp - ln at the decision (0.17 of the last trial's step, fitted from lp - ln before each decision) | mended by the clear of the preamplifier outputs (attempt 4 below), with the offset taken on a trial that follows a decision (below): every sample at every corner converts, 59.15 to 60.70 dB over the ten samples of each corner (signoff sim model_sndr, extracted core, on the files of commit f9c2cce before it was committed); a comparator that misses or inverts a decision in the delay bench still prints 0 dB, which fails the sndr row |
 | With mismatch at ss, adc_dc gave 415, 608, 783 and 240 for 419, 604, 788 and 235 in 7 of 10 samples, 4 to 5 LSB off, while the nominal ss codes are exact (signoff sim adc_dc --corner ss --samples 10, extracted core, 2026-12-26, commit 97d5b74) | the same memory: at 604 the bit-5 trial sees -4 LSB after +28 LSB and decides high | mended by the clear: every code of the ten samples lies within 1 LSB of 972, 51, 788, 419, 604 and 235 (`signoff sim signoff/eurus_sar.toml adc_dc --corner ss --samples 10 -j 3`, extracted core, commit fc684f5, 25 minutes); the model still has no term for the memory that is left (a fitted memory and kick, tried, were not stable between fit windows: -32% to +36%) |
 | Attempt 1: the preamplifier's tail doubled (eight fingers of 4/1) | settles twice as fast, and sample 10 decided every trial of the delay bench right | the gain at ff, 125 C, 1.62 V, CM 0.2 V fell from 4.40 to 3.77 and its spread over CM rose to 16% (rows at least 4 and at most 10%): the loads and the pair lose headroom |
 | Attempt 2: the tail doubled and the loads twice as wide (0.84/0.5) | lower load Vgs for the headroom | gain 3.52 at ff, 1.62 V, CM 0.2 V, and sample 10 still wrong at 10 mV |
@@ -137,7 +137,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | With 0.42/0.15 switches the clear left 33 to 70 mV on op - on at ss, and one mismatch sample kept 0.81 and 1.09 mV of memory after a +30 and a -30 mV decision (all ten samples of adc_dc at ss still within 1 LSB, commit 8fc5172) | the pair's on-resistance is not small against the preamplifier's output resistance, which the cross-coupled sinks raise | switches 1/0.15: 7 to 20 mV left, and that sample's memory 0.55 and 0.43 mV on the same netlist (2/0.15 gave 0.54 and 0.39 mV, so 1 um was kept) |
 | With the clear the preamplifier's output pole is 6.80 ns at ss and 4.25 ns at ff, against 6.21 and 3.88 ns before (`signoff sim signoff/eurus_sar.toml cmp_gain --corner ss,ff`, extracted core, commits fc684f5 and 581512a) | op and on run out to both ends of the loads row and carry the switches: 58.3 and 55.5 fF of wiring in place of 53.2 and 51.0 fF | not mended: each trial now starts near op = on, so the slower pole costs less than the memory it replaced; the gain is unchanged (5.38 to 5.62 at ss, 4.74 to 4.93 at ff) |
 | With the clear the macro draws 1.49 uA from VDDA in power-down at ff, 125 C, against 1.11 uA before (`signoff sim signoff/eurus_sar.toml pd_current --corner ff,tt,ss`, commits fc684f5 and 581512a) | the four driver inverters each leave one device off across the supply, and the latch buffers' pmos are twice as wide | not mended: the row (2 uA) is met, the plan's 0.5 uA was already exceeded; a longer channel in the second inverter of each chain, whose gate is not on sm or sp, is where leakage can still be taken off |
-| With the clear, model_sndr at ss gave 0 dB for samples 1 and 8: no decision within half a cycle at 0.2 mV after the +0.3 mV trial (the other eight 60.07 to 60.46 dB, `signoff sim signoff/eurus_sar.toml model_sndr --corner ss --samples 10 -j 3`, commit fc684f5) | every trial after the first follows a clear, which leaves op - on near zero (-4 to -6 mV in sample 1), while the balance that the output offset storage holds lies 65 mV away in that sample, and its preamplifier settles far slower than a trial (its output moved 1.2 mV in 31 ns for a 0.4 mV step of the input, where the nominal gain of 5.5 would give 2.2 mV). Every later trial therefore sees an offset 0.21 to 0.23 mV below the first trial's, after a +2 or a -2 mV decision alike, and model_delay takes the first trial's offset for all of them. Beyond that shift the memory is 0.01 mV between +-2 mV decisions and 0.40 mV between +-30 mV ones (8.7 mV without the clear, the switches' gates grounded in the same netlist). The comparator that failed before the clear (sample 10 of commit 581512a, the clear added after its drawn devices so that their draws stay) moved by more than 25 mV after +30 mV and moves by 2.3 mV with it | benches/cmp_offset.sp clocks the last two trials at the same input, so the offset that cmp_offset prints and the model takes is that of a trial that follows a decision. Over the ten ss samples at CM 0.4 V it moved by -0.37 to +0.19 mV against the first trial's, and a decision at +5 or -5 mV in place of the same input moved it by at most 0.06 mV more (signoff sim cmp_offset --corner ss --samples 10 on each deck). model_sndr then gave 60.07 to 60.70 dB at tt, 60.07 to 60.43 dB at ss and 59.15 to 59.93 dB at ff over the ten samples (`signoff sim signoff/eurus_sar.toml model_sndr --corner C -j 6`, extracted core, commit f9c2cce). Wider switches (2 and 4 um), one switch released alike for both decisions, the lines' coupling to op, on, lp and ln taken out, or the buffers' pmos at 0.84, each tried first, changed nothing |
+| With the clear, model_sndr at ss gave 0 dB for samples 1 and 8: no decision within half a cycle at 0.2 mV after the +0.3 mV trial (the other eight 60.07 to 60.46 dB, `signoff sim signoff/eurus_sar.toml model_sndr --corner ss --samples 10 -j 3`, commit fc684f5) | every trial after the first follows a clear, which leaves op - on near zero (-4 to -6 mV in sample 1), while the balance that the output offset storage holds lies 65 mV away in that sample, and its preamplifier settles far slower than a trial (its output moved 1.2 mV in 31 ns for a 0.4 mV step of the input, where the nominal gain of 5.5 would give 2.2 mV). Every later trial therefore sees an offset 0.21 to 0.23 mV below the first trial's, after a +2 or a -2 mV decision alike, and model_delay takes the first trial's offset for all of them. Beyond that shift the memory is 0.01 mV between +-2 mV decisions and 0.40 mV between +-30 mV ones (8.7 mV without the clear, the switches' gates grounded in the same netlist). The comparator that failed before the clear (sample 10 of commit 581512a, the clear added after its drawn devices so that their draws stay) moved by more than 25 mV after +30 mV and moves by 2.3 mV with it | benches/cmp_offset.sp clocks the last two trials at the same input, so the offset that cmp_offset prints and the model takes is that of a trial that follows a decision. Over the ten ss samples at CM 0.4 V it moved by -0.37 to +0.19 mV against the first trial's, and a decision at +5 or -5 mV in place of the same input moved it by at most 0.06 mV more (signoff sim cmp_offset --corner ss --samples 10 on each deck). model_sndr then gave 60.07 to 60.70 dB at tt, 60.07 to 60.43 dB at ss and 59.15 to 59.93 dB at ff over the ten samples (`signoff sim signoff/eurus_sar.toml model_sndr --corner C -j 6`, extracted core, on the files of commit f9c2cce before it was committed). Wider switches (2 and 4 um), one switch released alike for both decisions, the lines' coupling to op, on, lp and ln taken out, or the buffers' pmos at 0.84, each tried first, changed nothing |
 | With the clear the nominal ss codes read 973 and 420 for 972 and 419, where they were exact before (the ten samples read 972 or 973 and 419 or 420 there) | the comparator's offset after auto-zero is -0.48 mV at nominal ss and CM 0.4 V (-0.44 mV before the clear), and these two conversions end 0.47 and 0.37 mV below the next threshold, so they sit at its edge; why they were exact before the clear is not settled | not mended; the codes row (2 LSB) is met, and the offset is within its own row |
 | With the clear, one of the 30 cmp_offset samples at ss (sample 30) reads +2.7 to +2.9 mV after auto-zero, where the first trial after auto-zero reads -0.12 to -0.27 mV for it; the other 29 move by -0.41 to +0.35 mV between the two (CI run of 2026-12-26 at 8e831c7, and `signoff sim signoff/eurus_sar.toml cmp_offset --corner ss --samples 30` on the deck without the earlier clkc pulse) | its preamplifier's gain near balance is 25.7 (5.4 nominal). The mechanism measured in the model's ss sample 1 above would give this: the clear takes op - on to near zero while the balance that the offset storage holds lies far from it, and a preamplifier of that gain settles too slowly to return within a trial; the waveforms of sample 30 were not examined | not mended: the offset_az row is met (0.81 mV sigma at ss), but that comparator's MSB trial decides about 1.3 LSB away from its later ones, a mid-scale error that the model does not show, since it takes one offset for every trial; a clear that returns the outputs to their auto-zero state, not to each other, is where to start |
 
