@@ -18,7 +18,7 @@ EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC ha
                       pda (LS) ───▶│ start-up, PD  │   └──────────────────────────┘◀── CLK, RST_N, PD
 ```
 
-The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp). After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so every trial starts from a balanced preamplifier whatever the last one decided.
+The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays while both top plates are held at VCM. The auto-zero switches open first, while the top plates are still held, so the preamplifier's offset is stored on the coupling capacitors with no signal in it. The top-plate switches then open, which is the sample instant, and ten bit trials follow. A bit is kept when V(topn) > V(topp). After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so that a trial after a small decision starts near balance.
 
 ## Results
 
@@ -44,7 +44,7 @@ The run took 23.5 minutes on 8 cores; the datasheet's verification section gives
 
 The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest. The only figure not met is the stretch row offset_raw, the preamplifier's own offset before the output offset storage removes it, which signoff/pending lists.
 
-Without the clear, a comparator whose preamplifier gain near balance was drawn high by mismatch kept enough of its last trial to decide later trials wrongly, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md). The clear leaves one weakness: a comparator whose preamplifier gain near balance is drawn far higher than usual (one of the 30 offset samples at ss, gain 25.7) decides its MSB trial about 1.3 LSB away from its later trials, which the model does not show (the datasheet's verification section).
+Without the clear, a comparator whose preamplifier gain near balance was drawn high by mismatch kept enough of its last trial to decide later trials wrongly, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md). The clear leaves two weaknesses, neither of which the model shows. A comparator whose preamplifier gain near balance is drawn far higher than usual (one of the 30 offset samples at ss, gain 25.7) decides its MSB trial about 1.3 LSB away from its later trials (the datasheet's verification section). And the clear opens on the clock edge that moves the DAC, so after a trial that saturates the preamplifier the next trial's threshold moves by more than 1 LSB at ss: codes just below a major transition read high there, and code 767 is missing (the datasheet's model section).
 
 ## Commands
 

@@ -1,6 +1,6 @@
 # EURUS-SAR datasheet
 
-EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro on SKY130 (sky130A, 1.8 V devices). It converts two inputs of 0 to 1.2 V each, so full scale is 2.4 V differential and one LSB is 2.344 mV. The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays. The comparator is a PMOS-input preamplifier with diode-connected loads, followed by output offset storage on two coupling capacitors, a StrongARM latch and an SR latch. Its offset is stored once per conversion while the input is sampled, with no signal on the top plates, and is cancelled in every one of the ten bit trials that follow. After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so that every trial starts from a balanced preamplifier whatever the last one decided. A beta-multiplier reference biases the comparator, and a synchronous SAR control on the digital supply sequences sampling, auto-zero and the trials.
+EURUS-SAR is a 10-bit, 1 MS/s fully differential successive-approximation ADC hard macro on SKY130 (sky130A, 1.8 V devices). It converts two inputs of 0 to 1.2 V each, so full scale is 2.4 V differential and one LSB is 2.344 mV. The input is sampled on the bottom plates of two binary-weighted cap_mim_m3_1 arrays. The comparator is a PMOS-input preamplifier with diode-connected loads, followed by output offset storage on two coupling capacitors, a StrongARM latch and an SR latch. Its offset is stored once per conversion while the input is sampled, with no signal on the top plates, and is cancelled in every one of the ten bit trials that follow. After each decision the latch closes a clear across the preamplifier's outputs until it precharges, so that a trial after a small decision starts near balance. A beta-multiplier reference biases the comparator, and a synchronous SAR control on the digital supply sequences sampling, auto-zero and the trials.
 
 ## Block diagram
 
@@ -58,7 +58,7 @@ A conversion takes 16 cycles of CLK (62.5 ns). The cycle numbers below count fro
 | cycle 4 to 13, second half | clkc high: the latch decides |
 | cycle 14, rising | DOUT and DONE are updated; smpt and az close before the bottom plates return to the input |
 
-DOUT holds a code from the cycle-14 rising edge, 11.5 cycles (719 ns) after its sample instant, until the next DONE. After RST_N or PD is released, the control waits 80 cycles (5 us, the start-up limit of the bias) before its first sample, so the first DONE comes on the 82nd rising edge after the release (sar_bench checks it). A reset or a power-down in the middle of a conversion abandons that conversion, and the next one starts after the wait.
+DOUT holds a code from the cycle-14 rising edge, 10.5 cycles (656 ns) after its sample instant, until the next DONE. After RST_N or PD is released, the control waits 80 cycles (5 us, the start-up limit of the bias) before its first frame, which starts on the 82nd rising edge after the release, and the first DONE comes on the 98th. sar_bench checks that the first frame starts on the 82nd edge. A reset or a power-down in the middle of a conversion abandons that conversion, and the next one starts after the wait.
 
 ## Operating conditions
 
@@ -121,7 +121,7 @@ The SNDR is shown by a real-number model of the analog macro (model/eurus_sar_mo
 
 Each run prints the parameters it used in its log. model_agree runs the model and the whole transistor converter on the six DC inputs at each corner.
 
-The comparator's memory of its last trial is held down by the clear: after each decision the preamplifier's outputs are shorted until the latch precharges, so every trial starts near balance. What is left moves the offset by up to 0.40 mV between a trial that follows a +30 mV decision and one that follows a -30 mV decision, and by 0.01 mV between +2 and -2 mV decisions (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5; docs/failures.md). The model has no term for it, nor for a comparator of unusually high preamplifier gain whose first trial decides about 3 mV away from its later ones (one offset sample of 30 at ss, Verification). Because every trial but the first follows a clear, the offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input. Before the clear, a comparator whose preamplifier gain near balance was 12 to 20 (mismatch sample 10) kept so much of its last trial that it decided a 10 mV trial wrongly after a -30 mV one, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md).
+The comparator's memory of its last trial is held down by the clear: after each decision the preamplifier's outputs are shorted until the latch precharges, so that a trial after a small decision starts near balance. After decisions within ±30 mV, what is left moves the offset by up to 0.40 mV between a trial that follows a +30 mV decision and one that follows a -30 mV decision, and by 0.01 mV between +2 and -2 mV decisions (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5; docs/failures.md). A trial that saturates the preamplifier leaves more: the clear opens on the clock edge that moves the DAC, and until the top plates have moved the preamplifier amplifies the last trial's input again, so after such a trial the next trial's threshold moves by more than 1 LSB at ss. Codes just below a major transition therefore read high at ss, and code 767 is missing there (docs/failures.md). No bench of the project reaches this case, and the model leaves it out, so the model's SNDR at ss is higher than the converter's. The model has no term for the smaller memory either, nor for a comparator of unusually high preamplifier gain whose first trial decides about 3 mV away from its later ones (one offset sample of 30 at ss, Verification). Because every trial but the first follows a clear, the offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input. Before the clear, a comparator whose preamplifier gain near balance was 12 to 20 (mismatch sample 10) kept so much of its last trial that it decided a 10 mV trial wrongly after a -30 mV one, and the converter read some DC inputs 4 to 5 LSB off at ss (docs/failures.md).
 
 ### The transistor converter on the sine
 
@@ -151,7 +151,7 @@ VDDA carries the bias and the preamplifier's 20 uA tail. The latch and the clear
 
 ## Power-down
 
-PD is a VDDD-level pin. It holds the control in reset, and the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier. The bias's injector is switched off through a series device and its sense node is re-armed, the mirror gates are pulled to their rails and the preamplifier's tail is off. The latch draws no static current. The DAC stays static. After PD is released the bias settles within the start-up figure above, and the control waits 80 cycles before its first sample.
+PD is a VDDD-level pin. It holds the control in reset, and the comparator core shifts it up to VDDA (pda) for the bias and the preamplifier. The bias's injector is switched off through a series device and its sense node is re-armed, the mirror gates are pulled to their rails and the preamplifier's tail is off. The latch draws no static current. The DAC stays static. After PD is released the bias settles within the start-up figure above, and the control waits 80 cycles before its first frame (Conversion frame).
 
 | current in power-down | tt | ss | ff | unit |
 |---|---|---|---|---|

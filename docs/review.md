@@ -51,7 +51,7 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | # | failing case | status | fix | test or run |
 |---|---|---|---|---|
 | 16 | the converter's cmp_delay deck instantiates sar_bias, which a configuration listing only cmp_core drops | fixed | signoff/cmp_core.toml has its own delay deck (benches/cmp_delay_core.sp) that includes the bias netlist by path | signoff run signoff/cmp_core.toml: SIGNOFF PASS, delay 2.56, 3.88 and 1.85 ns at tt, ss and ff on the extracted core (2026-12-25, commit 5bcb1ea) |
-| 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the datasheet's verification section; sar_bench builds the control with the product's 80-cycle wait and requires the first DONE on the 82nd rising edge after each release of RST_N or PD |
+| 17 | the start-up wait dominates every converter bench | fixed | case 6 above | CI's time per bench in the datasheet's verification section; sar_bench builds the control with the product's 80-cycle wait and requires the first frame to start on the 82nd rising edge after each release of RST_N or PD |
 | 18 | a model fault on the SNDR row reruns 30 model runs | fixed | the planted slip dac_bit8_bit7_count (bit 8 of the DAC's array given bit 7's 128 units) is aimed at sndr_model_tt, a project row of one model run at tt without mismatch samples; the delay curve is one transient | the fault is caught: 60.37 dB clean, 16.2 dB with the slip (signoff run on a configuration holding model_sndr, that row and the fault, 2026-12-25, commit 3c2e308); caught again in the CI runs of 2026-12-26 at ea436bd and 8e831c7 (faults 4 of 4) |
 | 19 | the suggested layout slips are caught nowhere | fixed | the planted slip layout_cc_plates_reversed swaps the storage capacitors' plates in layout/cmp_core.tcl, and signoff/cmp_core.toml's LVS refuses it (fails = "lvs"); cmp_core's netlist lost its ideal wire loads, which LVS refuses | signoff run signoff/cmp_core.toml: the fault is caught (2026-12-25, commit 5bcb1ea; again in the CI run at 2ad22bb, where the channels are tables and the slip also gives the swapped nets the tracks that the build asks for) |
 
@@ -62,7 +62,8 @@ The review read the netlists and the waveforms of one adc_dc sequence at tt, at 
 | a reset or a power-down in the middle of a conversion (left to the designers by the first review) | fixed | RST_N and PD clear the control asynchronously and are released through two flops; the broken frame gives no DONE, and the next frame starts after the full wait | sar_bench pulses PD and RST_N in the middle of conversions and checks that every output is held in reset, that no code is lost or given out of turn afterwards, and the wait; sar_reset starts every register unknown and finds no unknown output after reset, in the RTL and in its gate-level netlist |
 | the model's SNDR read 56.1 to 56.3 dB at tt with mismatch | fixed | bit weights from carry steps of about one LSB near VCM, in place of single-bit steps that swung the top plate by up to 0.55 V, where its parasitic capacitance is not that of a decision | model_sndr at tt: 60.4 dB (signoff sim, 2 samples, 2026-12-25, commit 3c2e308) |
 | the model lagged the transistors by about 1 ns on the sine, 2 LSB at its steepest samples (3 of 32 codes in the first `make sine`) | fixed | the model tracks the exact first-order response to the input's ramp between the bench's points, and takes the input at the sample instant itself | `make sine` at tt: no code more than 1 LSB from the transistors' (commit df0f161) |
-| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | fixed | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so each trial starts near op = on; minimum inverters beside the latch buffers drive their gate lines. The offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input, as every trial but the first is in a conversion | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; in the CI run of 2026-12-26 at 8e831c7 every model_sndr run converts (59.15 to 60.70 dB over 10 samples at each corner), model_agree is within 1 LSB at each corner and the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; `make sine` at tt and ss (commit f9c2cce): no code more than 1 LSB from the model's, where 5 of 32 were 2 to 5 LSB apart at ss before the clear; the offset after a +-30 mV decision still moves by up to 0.40 mV at ss (docs/failures.md) |
+| the model's delay bench at tt and ss found a comparator (mismatch sample 10) that decides a 10 mV trial wrongly after a -30 mV one; adc_dc at ss with 10 mismatch samples then read 4 to 5 LSB off in 7 of them, while the nominal ss codes are exact | fixed | after three attempts on the preamplifier (docs/failures.md), a clear of its outputs (cmp_clear): two series nmos pairs across op and on, one closed while sm is high and sp low, the other the reverse, both open from the next precharge, so a trial after a small decision starts near op = on; minimum inverters beside the latch buffers drive their gate lines. The offset that cmp_offset and the model take is bisected on a trial that follows a decision at the same input, as every trial but the first is in a conversion | signoff sim adc_dc --corner ss --samples 10 (extracted core, commit fc684f5): every code of every sample within 1 LSB of 972, 51, 788, 419, 604 and 235; in the CI run of 2026-12-26 at 8e831c7 every model_sndr run converts (59.15 to 60.70 dB over 10 samples at each corner), model_agree is within 1 LSB at each corner and the nominal ss codes read 973 and 420, 1 LSB, against the 2 LSB of the codes row; `make sine` at tt and ss (commit f9c2cce): no code more than 1 LSB from the model's, where 5 of 32 were 2 to 5 LSB apart at ss before the clear; the offset after a +-30 mV decision still moves by up to 0.40 mV at ss (docs/failures.md) |
+| after a trial that saturates the preamplifier, the next trial's threshold moves by more than 1 LSB at ss; code 767 is missing there | not mended | none yet; cause and measurement in docs/failures.md | no bench reaches it |
 
 ## Found while drawing the DAC and bias leaves
 
