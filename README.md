@@ -40,7 +40,7 @@ Every figure below was made by the CI run of 2026-12-26, 07:20 to 07:43 UTC, on 
 | control's reset test, unknown outputs | sar_reset | 0 | 0 | | | RTL and gate level |
 | control through the OpenROAD flow | flow_violations, flow_setup, flow_hold | 0; at least 0 ns | 0; 9.50 ns; 0.11 ns | | | routed, slow and fast corners, 5% derate |
 
-The run took 23.5 minutes on 8 cores; the datasheet's verification section gives the time of each bench.
+The run took 23.5 minutes on 8 cores; the datasheet's verification section gives the time of each bench. The CI run at commit 8cc8842, which changed documents only, gave the same figures and SIGNOFF PASS on a host that ran every bench 1.4 to 3.2 times as long: 48.1 minutes and about 20,100 core-seconds, over the 12,000 that CI may take, with model_agree over 600 s a run. signoff/pending lists the CI time.
 
 The project's own rows (DAC tracking and settling, top-plate undershoot and dead time, preamplifier gain and its spread over common mode, bias current, the ramp through zero and the top-plate imbalance at auto-zero) were all met in the same run; the datasheet gives them with the rest. The only figure not met is the stretch row offset_raw, the preamplifier's own offset before the output offset storage removes it, which signoff/pending lists.
 

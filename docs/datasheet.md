@@ -254,19 +254,21 @@ The extracted core is slower than its schematic because the drawn wiring loads t
 
 The CI run of 2026-12-26 at commit 8e831c7 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, nothing else running) took 23.5 minutes (1408 s), from 07:20 to 07:43 UTC, and ended in SIGNOFF PASS for both configurations. Building, drawing the core, the 74 measurement tests and signoff/cmp_core.toml took the first minute. signoff/eurus_sar.toml then ran its 270 offset bisections first, on all cores, from 07:21 to 07:30, the converter, model and control benches after them until 07:42:38, and its four planted faults last (44 s). Times per run are read from each run folder's files, and add up to about 10,100 core-seconds in signoff/eurus_sar.toml.
 
-| bench | runs | each run | core-seconds |
-|---|---|---|---|
-| cmp_offset | 270 | 13.5 to 23.0 s | 4539 |
-| model_sndr | 31 | 62 to 82 s | 2183 |
-| model_agree | 3 | 318 to 325 s | 960 |
-| adc_dc | 3 | 278 to 299 s | 870 |
-| adc_ramp | 6 | 94 to 108 s | 608 |
-| dac_settle | 3 | 104 to 146 s | 368 |
-| power | 1 | 237 s | 237 |
-| cmp_delay | 3 | 34 to 41 s | 116 |
-| pd_current | 3 | 32 to 41 s | 113 |
-| sar_flow | 1 | 89 s | 89 |
-| bias_startup, cmp_gain, cmp_noise, sar_bench, sar_reset | 14 | under 2 s | 10 |
+| bench | runs | each run, 8e831c7 | core-seconds, 8e831c7 | each run, 8cc8842 | core-seconds, 8cc8842 |
+|---|---|---|---|---|---|
+| cmp_offset | 270 | 13.5 to 23.0 s | 4539 | 21.0 to 45.9 s | 8433 |
+| model_sndr | 31 | 62 to 82 s | 2183 | 118 to 146 s | 4080 |
+| model_agree | 3 | 318 to 325 s | 960 | 709 to 731 s | 2169 |
+| adc_dc | 3 | 278 to 299 s | 870 | 495 to 517 s | 1522 |
+| adc_ramp | 6 | 94 to 108 s | 608 | 219 to 249 s | 1422 |
+| dac_settle | 3 | 104 to 146 s | 368 | 344 to 482 s | 1193 |
+| power | 1 | 237 s | 237 | 350 s | 350 |
+| cmp_delay | 3 | 34 to 41 s | 116 | 52 to 87 s | 215 |
+| pd_current | 3 | 32 to 41 s | 113 | 51 to 54 s | 158 |
+| sar_flow | 1 | 89 s | 89 | 154 s | 154 |
+| bias_startup, cmp_gain, cmp_noise, sar_bench, sar_reset | 14 | under 2 s | 10 | 2.0 s at most | 18 |
+
+The CI run of 2026-12-26 at commit 8cc8842, which changed documents only and ran the circuits, benches and model of 8e831c7, ran on this session's 8-core host from 19:10 to 19:58 UTC (`bash .ci/run` on a clean clone with an empty HOME). It ended in SIGNOFF PASS for both configurations, and the worst figures of its signoff/eurus_sar.toml rows that this datasheet gives (offset, delay, noise, codes, power-down current, power, start-up, bias current, gain, DAC tracking and settling, SNDR, model agreement and slack) are unchanged. It took 48.1 minutes and 20,109 core-seconds of user and system time (/usr/bin/time), 19,715 of them in the run folders of signoff/eurus_sar.toml, over the 12,000 core-seconds that CI may take, and each model_agree run took more than the 600 s that one run may take. Each bench took 1.4 to 3.2 times its core-seconds of 8e831c7. A run alone on that host was as slow: the nominal cmp_offset run at tt and CM 0.4 V took 36.9 s with nothing else running (`signoff sim signoff/eurus_sar.toml cmp_offset --corner tt --samples 0 --at vcm=0.4`, after the CI run). signoff/pending lists the CI time.
 
 The run before it, at 4fb94e1, took 30.2 minutes and about 12,600 core-seconds. Three changes took the time off: the offset bisection starts from 4 sigma of the measured offsets (3.2 mV) with a 50 ns step cap in the quiet cycles and repeats one trial in place of three, the model's DAC bench runs at trtol 20 with a 10 ns cap (40% faster, the same bit weights within 0.01 LSB), and pd_current averages over 0.25 to 0.5 us. The comparator's clear and the decision that now precedes each measured trial made every offset bisection slower, 13.5 to 23 s against 6.7 to 11 s on the core before the clear (signoff sim cmp_offset at tt with 8 samples and at ss with 2, 2026-12-26, commit 581512a), which took back part of that. The earlier CI runs of this work took 34 minutes (ea436bd, with one other simulation beside it) and 28.8 minutes (16ea8d3).
 
@@ -279,6 +281,7 @@ The run before it, at 4fb94e1, took 30.2 minutes and about 12,600 core-seconds. 
 | CI, 2026-12-26, commit 16ea8d3, 28.8 min | the same figures with ib_pre's stand-in load of one lvt diode |
 | CI, 2026-12-26, commit 4fb94e1, 30.2 min | the last run before the clear; sndr missed for sample 10 at tt and ss |
 | CI, 2026-12-26, commit 8e831c7, 23.5 min | the figures of this datasheet, with the clear; SIGNOFF PASS for both configurations |
+| CI, 2026-12-26, commit 8cc8842, 48.1 min | the same figures on a slower host, SIGNOFF PASS for both configurations; 20,109 core-seconds, over the CI budget (CI time above) |
 | `signoff sim adc_dc --corner ss --samples 10`, 2026-12-26, commit 97d5b74 | 4 to 5 LSB errors in 7 of 10 mismatch samples at ss, before the clear (docs/failures.md) |
 | `signoff sim adc_dc --corner ss --samples 10 -j 3`, 2026-12-26, commit fc684f5 | with the clear, every code of the ten ss samples within 1 LSB (docs/failures.md) |
 | `make sine` at tt, 2026-12-25, commit df0f161, and at ss, 2026-12-26 | the model against the transistors on the sine, before the clear (above) |

@@ -15,7 +15,7 @@ The plan was reviewed before design work, and a second set of cases came in late
 | 7 | the model has no source for DAC mismatch, sampling distortion or latch noise | medium | model_sndr's own block benches at the corner and mismatch sample of the run: bit weights from carry steps of both DAC sides, tracking time constant against input level through the 1 kOhm source, top-plate leak, offset by the same bisection as cmp_offset, the delay curve from one transient with eight overdrives, and noise from cmp_noise plus the latch's own noise (latch_noise), both estimates from .noise | model_sndr at 10 samples at each corner in CI; model_agree at each corner on the six DC inputs; model_sndr prints every parameter it used in its log |
 | 8 | the SNDR budget was worked at 0 dBFS | low | budget at -0.5 dBFS | model_sndr converts the -0.5 dBFS sine at bin 2029 of 4096: over 10 samples the lowest is 60.07 dB at tt, 60.07 dB at ss and 59.15 dB at ff, against 59.7 dB budgeted, with the clear of the preamplifier outputs (CI run of 2026-12-26 at 8e831c7); before the clear, sample 10 at tt and ss printed 0 dB (CI runs at ea436bd, 16ea8d3 and 4fb94e1) |
 | 9 | the noise formula counts noise beyond the latch's bandwidth | medium | preamplifier output noise integrated until it converges, referred by the low-frequency gain, doubled for the stored sample, plus 2kT/Cc referred by A times beta | cmp_noise at every corner, labelled an estimate from .noise |
-| 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session; the offset bisection from 4 sigma of the measured offsets with a 50 ns step cap, the model's DAC bench at trtol 20 | the CI run of 2026-12-26 at 8e831c7 took 23.5 minutes and about 10,100 core-seconds on 8 cores; the time of each bench is in the datasheet's verification section |
+| 10 | CI time did not close | medium | benches sized by core-seconds; bisection in one session; the offset bisection from 4 sigma of the measured offsets with a 50 ns step cap, the model's DAC bench at trtol 20 | the CI run of 2026-12-26 at 8e831c7 took 23.5 minutes and about 10,100 core-seconds on 8 cores; the time of each bench is in the datasheet's verification section; the CI run at 8cc8842 gave the same figures on a slower host in 48.1 minutes and about 20,100 core-seconds, over the 12,000 allowed, with model_agree over 600 s a run (signoff/pending) |
 | 11 | two interface signs inverted | high | ib_pre is sunk by sar_bias; the bit is kept when V(topn) > V(topp), topn on the (+) input | codes_tt (adc_dc at tt) |
 | 12 | the bias current spread was understated | medium | weak-inversion beta multiplier, I = n UT ln 8 / R | bias_startup prints ib_ua at every corner |
 
