@@ -140,7 +140,7 @@ Figures are from the model's benches on the extracted core (signoff sim, 2026-12
 | With the clear, model_sndr at ss gave 0 dB for samples 1 and 8: no decision within half a cycle at 0.2 mV after the +0.3 mV trial (the other eight 60.07 to 60.46 dB, `signoff sim signoff/eurus_sar.toml model_sndr --corner ss --samples 10 -j 3`, commit fc684f5) | every trial after the first follows a clear, which leaves op - on near zero (-4 to -6 mV in sample 1), while the balance that the output offset storage holds lies 65 mV away in that sample, and its preamplifier settles far slower than a trial (its output moved 1.2 mV in 31 ns for a 0.4 mV step of the input, where the nominal gain of 5.5 would give 2.2 mV). Every later trial therefore sees an offset 0.21 to 0.23 mV below the first trial's, after a +2 or a -2 mV decision alike, and model_delay takes the first trial's offset for all of them. Beyond that shift the memory is 0.01 mV between +-2 mV decisions and 0.40 mV between +-30 mV ones (8.7 mV without the clear, the switches' gates grounded in the same netlist). The comparator that failed before the clear (sample 10 of commit 581512a, the clear added after its drawn devices so that their draws stay) moved by more than 25 mV after +30 mV and moves by 2.3 mV with it | benches/cmp_offset.sp clocks the last two trials at the same input, so the offset that cmp_offset prints and the model takes is that of a trial that follows a decision. Over the ten ss samples at CM 0.4 V it moved by -0.37 to +0.19 mV against the first trial's, and a decision at +5 or -5 mV in place of the same input moved it by at most 0.06 mV more (signoff sim cmp_offset --corner ss --samples 10 on each deck). model_sndr then gave 60.07 to 60.70 dB at tt, 60.07 to 60.43 dB at ss and 59.15 to 59.93 dB at ff over the ten samples (`signoff sim signoff/eurus_sar.toml model_sndr --corner C -j 6`, extracted core, on the files of commit f9c2cce before it was committed). Wider switches (2 and 4 um), one switch released alike for both decisions, the lines' coupling to op, on, lp and ln taken out, or the buffers' pmos at 0.84, each tried first, changed nothing |
 | With the clear the nominal ss codes read 973 and 420 for 972 and 419, where they were exact before (the ten samples read 972 or 973 and 419 or 420 there) | the comparator's offset after auto-zero is -0.48 mV at nominal ss and CM 0.4 V (-0.44 mV before the clear), and these two conversions end 0.47 and 0.37 mV below the next threshold, so they sit at its edge; why they were exact before the clear is not settled | not mended; the codes row (2 LSB) is met, and the offset is within its own row |
 | With the clear, one of the 30 cmp_offset samples at ss (sample 30) reads +2.7 to +2.9 mV after auto-zero, where the first trial after auto-zero reads -0.12 to -0.27 mV for it; the other 29 move by -0.41 to +0.35 mV between the two (CI run of 2026-12-26 at 8e831c7, and `signoff sim signoff/eurus_sar.toml cmp_offset --corner ss --samples 30` on the deck without the earlier clkc pulse) | its preamplifier's gain near balance is 25.7 (5.4 nominal). The mechanism measured in the model's ss sample 1 above would give this: the clear takes op - on to near zero while the balance that the offset storage holds lies far from it, and a preamplifier of that gain settles too slowly to return within a trial; the waveforms of sample 30 were not examined | not mended: the offset_az row is met (0.81 mV sigma at ss), but that comparator's MSB trial decides about 1.3 LSB away from its later ones, a mid-scale error that the model does not show, since it takes one offset for every trial; a clear that returns the outputs to their auto-zero state, not to each other, is where to start |
-| At ss a trial that follows one which saturated the preamplifier decides at a threshold more than 1 LSB away: after an MSB trial on +0.6 V the bit-8 trial at code 768 changes over at Vd = 595.84 mV, against 599.51 mV after a trial on the same input, so every input in code 767 and the top of 766 reads 768; code 767 is missing and the error reaches 2 LSB (ngspice by hand at ss without mismatch, 2026-12-26, circuits of commit 0a6ac33: the whole analog macro, both cdac, sar_bias and the extracted cmp_core, its control pins driven through sky130_fd_sc_hd__buf_2 cells, the inputs through 1 kOhm, VREF from 10 Ohm with 1 nF and VCM from 100 Ohm with 100 pF) | the clear opens on the clock edge that moves the DAC, and the top plates reach half their step 4.9 ns (MSB kept, bit 8 set) and 6.2 ns (MSB dropped, bit 8 set) after clkc falls at the core's pin; until then the preamplifier amplifies the previous trial's whole input again. On the comparator alone with the DAC's measured steps the threshold moved by -4.1 and +4.4 mV after +-0.55 V trials at nominal ss, and the two lay up to 13.8 mV apart over 10 mismatch samples; it did not move when the input stepped at the clock edge. No bench of the project reaches the case: cmp_offset bisects on a trial that follows one at the same input, the six DC inputs of adc_dc avoid the trials that follow a saturated one, and the model has no term for it, so its SNDR at ss is higher than the converter's | not mended: no circuit was changed for it; the datasheet's model section says what it does to the codes. A clear released after the DAC has moved, or one that returns the outputs to their auto-zero state, is where to start |
+| At ss a trial that follows one which saturated the preamplifier decides at a threshold more than 1 LSB away: after an MSB trial on +0.6 V the bit-8 trial at code 768 changes over at Vd = 595.84 mV, against 599.51 mV after a trial on the same input, so every input in code 767 and the top of 766 reads 768; code 767 is missing and the error reaches 2 LSB (ngspice by hand at ss without mismatch, a measurement filed on 2026-12-26 with the review of the converter at commit 0a6ac33 and not rerun since: the whole analog macro, both cdac, sar_bias and the extracted cmp_core, its control pins driven through sky130_fd_sc_hd__buf_2 cells, the inputs through 1 kOhm, VREF from 10 Ohm with 1 nF and VCM from 100 Ohm with 100 pF) | the clear opens on the clock edge that moves the DAC, and the top plates reach half their step 4.9 ns (MSB kept, bit 8 set) and 6.2 ns (MSB dropped, bit 8 set) after clkc falls at the core's pin; until then the preamplifier amplifies the previous trial's whole input again. On the comparator alone with the DAC's measured steps (the same filed measurement) the threshold moved by -4.1 and +4.4 mV after +-0.55 V trials at nominal ss, and the thresholds after the two trials lay up to 13.8 mV apart over 10 mismatch samples; it did not move when the input stepped at the clock edge. No bench of the project reaches the case: cmp_offset bisects on a trial that follows one at the same input, the six DC inputs of adc_dc avoid the trials that follow a saturated one, and the model has no term for it, so its SNDR at ss is higher than the converter's | not mended: no circuit was changed for it; the datasheet's model section says what it does to the codes. A clear released after the DAC has moved, or one that returns the outputs to their auto-zero state, is where to start |
 
 The first three attempts were made on the extracted netlist of commit 97d5b74 with the preamplifier's devices edited, at ss with the mismatch of sample 10 (a DC sweep for the gain and the model's delay transient), 2026-12-26. The clear leaves the preamplifier's devices as they were. The memory that is left was measured with the offset bisection of benches/offset.tcl on a copy of benches/cmp_offset.sp with one more clkc pulse a cycle before the last, the input held at +30 or -30 mV until then (ngspice by hand at ss, CM 0.4 V, extracted core of commit fc684f5); the offset moved by -0.08 and +0.16 mV at nominal ss and by up to 0.40 mV in samples 1, 9 and 10:
 
